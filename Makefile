@@ -1,0 +1,58 @@
+# Nagmira build and test
+
+PYTHON ?= python3
+MODE ?= fast
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+TMPDIR := /tmp
+export TMPDIR
+
+MODES := fast low
+CORNERS := tt ss ff sf fs
+MODE_fast := 1
+MODE_low := 0
+
+.PHONY: all lut size rtl synth sim test signoff clean check-mode check-corner
+
+all: lut size rtl synth
+
+check-mode:
+	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "error: unknown MODE '$(MODE)', use one of: $(MODES)" >&2; exit 2 ;; esac
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2 ;; esac
+
+# Characterise the devices at every corner
+lut:
+	$(PYTHON) -m sizer.lut --out build/lut
+
+# Size the preamp for one mode
+size: check-mode
+	$(PYTHON) -m sizer.size --mode $(MODE) --lut build/lut
+
+# Compile the sequencer for d_cosim
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Map the sequencer to kit cells
+synth: build/synth/sequencer.spice
+
+build/synth/sequencer.spice: rtl/sequencer.sv synth/sequencer.ys
+	mkdir -p build/synth
+	yosys -q -s synth/sequencer.ys
+
+# Run the macro pattern at one corner
+sim: check-mode check-corner rtl
+	$(PYTHON) benches/run_macro.py --mode $(MODE_$(MODE)) --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+
+# Run what CI runs
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/nagmira.toml
+
+clean:
+	rm -rf build

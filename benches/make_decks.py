@@ -1,0 +1,524 @@
+"""Nagmira whole-macro deck generator."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+WAKE_FAST = 80
+WAKE_LOW = 20
+PERIOD_FAST = 5e-9
+PERIOD_LOW = 20e-9
+ROWS = 16
+HALVES = 2
+BITS = 8
+EDGE = 100e-12
+SAMPLE_LEAD = 0.02
+STANDBY_STOP = 1e-6
+
+BUSES = {"addr": 5, "din": BITS}
+INPUTS = ["clk", "rst_n", "en", "mode", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(BITS)]
+OUTPUTS = (["pre_n", "wle", "wde", "sae", "tail_on", "fast", "fast_n"]
+           + [f"row{i}" for i in range(4)]
+           + ["csel0", "csel1", "csel_n0", "csel_n1"]
+           + [f"dq{i}" for i in range(BITS)] + ["ready"])
+DOUTS = [f"dout{i}" for i in range(BITS)]
+
+
+class Access:
+    """One access as the user presents it at a boundary."""
+
+    def __init__(self, kind, addr=0, data=0, en=1, mode_changed=False):
+        self.kind = kind
+        self.addr = addr
+        self.data = data
+        self.en = en
+        self.mode_changed = mode_changed
+
+
+def checkerboard(addr):
+    """Return the checkerboard word of an address."""
+    row, half = addr >> 1, addr & 1
+    return 0x55 if (row + half) % 2 == 0 else 0xAA
+
+
+def wake_accesses(fast):
+    """Return the idle accesses of the wake-up after the one that samples EN."""
+    clocks = WAKE_FAST if fast else WAKE_LOW
+    return clocks // 4
+
+
+def macro_pattern(fast):
+    """Return the function pattern: standby, wake-up, checkerboard, inverse, mode change."""
+    accesses = [Access("idle", en=0), Access("idle", en=0), Access("wake")]
+    accesses += [Access("wait") for _ in range(wake_accesses(fast))]
+    addresses = [0, 1, 30, 31]
+    for invert in (0, 0xFF):
+        accesses += [Access("write", addr, checkerboard(addr) ^ invert) for addr in addresses]
+        accesses += [Access("read", addr, checkerboard(addr) ^ invert) for addr in addresses]
+    accesses.append(Access("read", 0, checkerboard(0) ^ 0xFF, mode_changed=True))
+    accesses.append(Access("wait"))
+    accesses.append(Access("read", 31, checkerboard(31) ^ 0xFF))
+    return accesses
+
+
+def power_pattern(fast, pairs=4):
+    """Return the power pattern: wake-up, then writes and reads alternating."""
+    accesses = [Access("idle", en=0), Access("wake")]
+    accesses += [Access("wait") for _ in range(wake_accesses(fast))]
+    addresses = [0, 31, 1, 30]
+    for n in range(pairs + 1):
+        addr = addresses[n % 4]
+        word = checkerboard(addr) ^ (0xFF if n % 2 else 0)
+        accesses += [Access("write", addr, word), Access("read", addr, word)]
+    return accesses
+
+
+def standby_pattern(fast):
+    """Return the standby pattern: reset, then EN low with the clock stopped."""
+    return [Access("idle", en=0) for _ in range(3)]
+
+
+class Schedule:
+    """Boundaries, inputs and checks of one pattern in one starting mode."""
+
+    def __init__(self, fast, accesses, clock_stops_after=None):
+        self.fast = fast
+        self.accesses = accesses
+        self.period_a = PERIOD_FAST if fast else PERIOD_LOW
+        self.period_b = PERIOD_LOW if fast else PERIOD_FAST
+        self.change = next((k for k, a in enumerate(accesses) if a.mode_changed), None)
+        self.clock_stops_after = clock_stops_after
+        self.reset_release = 2.0 * self.period_a
+        self.boundaries = [2.5 * self.period_a]
+        for k in range(len(accesses)):
+            self.boundaries.append(self.boundaries[-1] + 4 * self.access_period(k))
+
+    def access_period(self, k):
+        """Return the clock period of access k."""
+        if self.change is not None and k > self.change:
+            return self.period_b
+        return self.period_a
+
+    def present_time(self, k):
+        """Return the falling edge in cycle 3 before boundary k."""
+        return self.boundaries[k] - self.access_period(k - 1) / 2
+
+    def sample_time(self, k):
+        """Return the end of cycle 3 of access k."""
+        return self.boundaries[k + 1] - SAMPLE_LEAD * self.access_period(k)
+
+    def stop_time(self):
+        return self.boundaries[-1] + self.access_period(len(self.accesses) - 1)
+
+    def clock_edges(self):
+        """Return the clock's edges as (time, level), rising edges on the boundaries."""
+        edges = []
+        time = 0.5 * self.period_a
+        stop = self.stop_time()
+        if self.clock_stops_after is not None:
+            stop = self.boundaries[self.clock_stops_after]
+        while time < stop - 1e-15:
+            period = self.period_b if self.change is not None and time >= self.boundaries[self.change + 1] - 1e-15 else self.period_a
+            edges.append((time, 1))
+            edges.append((time + period / 2, 0))
+            time += period
+        return edges
+
+    def input_waves(self):
+        """Return each input's initial level and its changes as (time, bit)."""
+        mode = 1 if self.fast else 0
+        waves = {name: [] for name in INPUTS}
+        initial = {"clk": 0, "rst_n": 0}
+        waves["clk"] = self.clock_edges()
+        waves["rst_n"] = [(self.reset_release, 1)]
+        for k, access in enumerate(self.accesses):
+            if access.mode_changed:
+                mode = 1 - mode
+            values = {"en": access.en, "mode": mode, "we": int(access.kind == "write")}
+            for i in range(5):
+                values[f"addr{i}"] = access.addr >> i & 1
+            for i in range(BITS):
+                values[f"din{i}"] = access.data >> i & 1 if access.kind == "write" else None
+            for name, value in values.items():
+                if k == 0:
+                    initial[name] = 0 if value is None else value
+                elif value is not None:
+                    waves[name].append((self.present_time(k), value))
+        return initial, waves
+
+    def reads(self):
+        """Return (access index, address, expected word) of every read."""
+        return [(k, a.addr, a.data) for k, a in enumerate(self.accesses) if a.kind == "read"]
+
+
+def pwl_points(initial, changes, scale):
+    """Return PWL points of one wave, each level scaled by an expression."""
+    points = [f"0 {level(initial, scale)}"]
+    current = initial
+    for time, value in changes:
+        if value == current:
+            continue
+        points.append(f"{time:.6g} {level(current, scale)} {time + EDGE:.6g} {level(value, scale)}")
+        current = value
+    return points
+
+
+def level(bit, scale):
+    return "{" + scale + "*vdd}" if bit else "0"
+
+
+def stacked_sources(fast_schedule, low_schedule):
+    """Return the clock and input sources of both starting modes.
+
+    Each input is the sum of two stacked PWL sources, the fast-mode one
+    scaled by mode and the low-power one by 1 - mode, so one deck serves
+    both values of the parameter mode.
+    """
+    fast_initial, fast_waves = fast_schedule.input_waves()
+    low_initial, low_waves = low_schedule.input_waves()
+    lines = []
+    for name in INPUTS:
+        for tag, initial, waves, scale in (("fast", fast_initial, fast_waves, "mode"),
+                                           ("low", low_initial, low_waves, "(1-mode)")):
+            node = f"{name}_{tag}" if tag == "fast" else "0"
+            top = f"{name}_source" if tag == "fast" else f"{name}_fast"
+            lines.append(f"V{name}_{tag} {top} {node} pwl(")
+            lines += [f"+ {point}" for point in pwl_points(initial[name], waves[name], scale)]
+            lines.append("+ )")
+        lines.append(f"R{name} {name}_source {name} 200 $ source impedance")
+        lines.append(f"C{name} {name} 0 5f $ input wire")
+    return lines
+
+
+def cosim_order(names):
+    """Return names with each bus listed from its most significant bit."""
+    ordered = []
+    seen = set()
+    for name in names:
+        match = re.fullmatch(r"(addr|din|row|dq|csel|csel_n)(\d+)", name)
+        if not match:
+            ordered.append(name)
+            continue
+        bus = match.group(1)
+        if bus in seen:
+            continue
+        seen.add(bus)
+        members = [n for n in names if re.fullmatch(bus + r"\d+", n)]
+        ordered += sorted(members, key=lambda n: -int(n[len(bus):]))
+    return ordered
+
+
+def cell_names(prefix):
+    return [f"{prefix}.xslice{bit}.xcol{half}_r{row}"
+            for bit in range(BITS) for half in range(HALVES) for row in range(ROWS)]
+
+
+def initial_conditions(prefix):
+    """Return .ic lines that store 0 in every cell and clear every output latch."""
+    lines = [f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}" for cell in cell_names(prefix)]
+    lines += [f".ic v({prefix}.xslice{bit}.xsense.xlatch.q)=0 v({prefix}.xslice{bit}.xsense.xlatch.qb)={{vdd}}"
+              for bit in range(BITS)]
+    return lines
+
+
+def macro_lines():
+    """Return the macro instance and the loads of its outputs."""
+    ports = OUTPUTS[:-1] + DOUTS + ["vdd", "0"]
+    lines = ["xmacro " + " ".join(ports[:11]), "+ " + " ".join(ports[11:23]), "+ " + " ".join(ports[23:]) + " nagmira"]
+    lines.append("")
+    lines.append("* Load each output with a kit buffer on its own supply")
+    for name in DOUTS + ["ready"]:
+        lines.append(f"xload_{name} {name} 0 0 vdd_load vdd_load {name}_load sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def header(title, stop, includes=()):
+    """Return the title, includes, stop time and supplies of a deck."""
+    lines = [f"{title}, generated by benches/make_decks.py",
+             ".option num_threads=1",
+             ".include $ROOT/ip/sense_amp.spice",
+             ".include $ROOT/ip/slice.spice",
+             ".include $ROOT/ip/nagmira.spice"]
+    lines += [f".include $ROOT/{path}" for path in includes]
+    lines += ["",
+              "* Set the stop time",
+              f".csparam tstop = {stop}",
+              ".csparam vdd_value = {vdd}",
+              "",
+              "* Supplies",
+              "Vdd vdd 0 {vdd}",
+              "Vload vdd_load 0 {vdd}",
+              ""]
+    return lines
+
+
+def stop_by_mode(fast_schedule, low_schedule):
+    return f"{{mode > 0.5 ? {fast_schedule.stop_time():.6g} : {low_schedule.stop_time():.6g}}}"
+
+
+def macro_deck():
+    """Return the text of the macro bench."""
+    fast = Schedule(True, macro_pattern(True))
+    low = Schedule(False, macro_pattern(False))
+    inputs = cosim_order(INPUTS)
+    outputs = cosim_order(OUTPUTS)
+    lines = header("Nagmira macro pattern", stop_by_mode(fast, low))
+    lines += ["* Drive the clock and the inputs"]
+    lines += stacked_sources(fast, low)
+    lines += ["",
+              "* Run the sequencer in Icarus",
+              "abridge_in [" + " ".join(inputs) + "]",
+              "+ [" + " ".join(n + "_d" for n in inputs) + "] bridge_in",
+              ".model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)",
+              "asequencer [" + " ".join(n + "_d" for n in inputs) + "]",
+              "+ [" + " ".join(n + "_d" for n in outputs) + "] sequencer_model",
+              '.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]',
+              "abridge_out [" + " ".join(n + "_d" for n in outputs) + "]",
+              "+ [" + " ".join(outputs) + "] bridge_out",
+              ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+              "",
+              "* Macro"]
+    lines += macro_lines()
+    lines += ["", "* Store 0 in every cell and output latch before the pattern"]
+    lines += initial_conditions("xmacro")
+    lines += ["",
+              ".control",
+              "save v(ready) " + " ".join(f"v({n})" for n in DOUTS),
+              "tran 20p $&tstop",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata macro.txt v(ready) " + " ".join(f"v({n})" for n in DOUTS),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sequencer_lines():
+    """Return the transistor-level sequencer instance."""
+    ports = cosim_order(INPUTS) + cosim_order(OUTPUTS) + ["vdd", "0"]
+    return ["xsequencer " + " ".join(ports[:18]), "+ " + " ".join(ports[18:]) + " sequencer"]
+
+
+def cell_check_lines(prefix, time_name):
+    """Return control lines that count undecided cells at one time."""
+    lines = ["let undecided = 0", "let smallest = vdd_value"]
+    for cell in cell_names(prefix):
+        lines += [f"meas tran q find v({cell}.q) at=$&{time_name}",
+                  f"meas tran qb find v({cell}.qb) at=$&{time_name}",
+                  "let split = abs(q - qb)",
+                  "if split < smallest",
+                  "  let smallest = split",
+                  "end",
+                  "if q > 0.2*vdd_value",
+                  "  if q < 0.8*vdd_value",
+                  "    let undecided = undecided + 1",
+                  "  end",
+                  "end"]
+    lines += ["let smallest_mv = smallest*1000",
+              'echo "undecided_cells = $&undecided"',
+              'echo "min_cell_split_mv = $&smallest_mv"']
+    return lines
+
+
+def current_lines(start_name, stop_name, figure):
+    """Return control lines that average the supply current unless a cell is undecided."""
+    return ["if undecided = 0",
+            f"  meas tran supply avg i(vdd) from=$&{start_name} to=$&{stop_name}",
+            "  let current_ua = -supply*1e6",
+            f'  echo "{figure} = $&current_ua"',
+            "else",
+            '  echo "error: a cell is undecided where averaging starts, so no current is given"',
+            "end"]
+
+
+def power_deck():
+    """Return the text of the power bench."""
+    fast = Schedule(True, power_pattern(True))
+    low = Schedule(False, power_pattern(False))
+    lines = header("Nagmira supply current, reads and writes alternating", stop_by_mode(fast, low),
+                   ["build/synth/sequencer.spice"])
+    start = {s: s.boundaries[len(s.accesses) - 8] for s in (fast, low)}
+    stop = {s: s.boundaries[len(s.accesses)] for s in (fast, low)}
+    lines += [f".csparam average_start = {{mode > 0.5 ? {start[fast]:.6g} : {start[low]:.6g}}}",
+              f".csparam average_stop = {{mode > 0.5 ? {stop[fast]:.6g} : {stop[low]:.6g}}}",
+              "",
+              "* Drive the clock and the inputs"]
+    lines += stacked_sources(fast, low)
+    lines += ["", "* Sequencer at transistor level"]
+    lines += sequencer_lines()
+    lines += ["", "* Macro"]
+    lines += macro_lines()
+    lines += ["", "* Store 0 in every cell and output latch before the pattern"]
+    lines += initial_conditions("xmacro")
+    lines += ["",
+              ".control",
+              "save i(vdd)"]
+    lines += [f"save v({cell}.q) v({cell}.qb)" for cell in cell_names("xmacro")]
+    lines += ["tran 20p $&tstop"]
+    lines += cell_check_lines("xmacro", "average_start")
+    lines += current_lines("average_start", "average_stop", "idd_ua")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def standby_deck():
+    """Return the text of the standby bench.
+
+    Standby has no mode, so the clock runs at the fast-mode rate through
+    the reset and stops low after two accesses.
+    """
+    fast = Schedule(True, standby_pattern(True), clock_stops_after=2)
+    lines = header("Nagmira standby current, EN low and the clock stopped", f"{STANDBY_STOP:.6g}",
+                   ["build/synth/sequencer.spice"])
+    lines += [f".csparam average_start = {STANDBY_STOP / 2:.6g}",
+              ".csparam average_stop = {tstop}",
+              ".param mode = 1",
+              "",
+              "* Drive the clock and the inputs"]
+    lines += stacked_sources(fast, fast)
+    lines += ["", "* Sequencer at transistor level"]
+    lines += sequencer_lines()
+    lines += ["", "* Macro"]
+    lines += macro_lines()
+    lines += ["", "* Store 0 in every cell and output latch"]
+    lines += initial_conditions("xmacro")
+    lines += ["",
+              ".control",
+              "save i(vdd)"]
+    lines += [f"save v({cell}.q) v({cell}.qb)" for cell in cell_names("xmacro")]
+    lines += ["tran 1n $&tstop"]
+    lines += cell_check_lines("xmacro", "average_start")
+    lines += current_lines("average_start", "average_stop", "idd_ua")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """Read a wrdata table into a header and columns, failing on anything short or garbled."""
+    text = pathlib.Path(path).read_text().split("\n")
+    rows = [line.split() for line in text if line.strip()]
+    if len(rows) < 3:
+        raise ValueError(f"{path}: too few lines")
+    names = rows[0]
+    columns = [[] for _ in names]
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise ValueError(f"{path}:{number}: expected {len(names)} values")
+        for column, value in zip(columns, row):
+            column.append(float(value))
+    times = columns[0]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"{path}: time is not increasing")
+    return names, columns
+
+
+def value_at(times, values, time):
+    """Return a linearly interpolated value, failing outside the record."""
+    if time < times[0] or time > times[-1]:
+        raise ValueError(f"time {time:g} is outside the record")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = (time - times[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def check_macro(path, fast, vdd, out=sys.stdout):
+    """Count correct bits of the pattern reads and check READY and the mode-change reads."""
+    schedule = Schedule(fast, macro_pattern(fast))
+    names, columns = read_table(path)
+    wanted = ["time", "v(ready)"] + [f"v({n})" for n in DOUTS]
+    if [n.lower() for n in names] != wanted:
+        raise ValueError(f"{path}: columns {names} are not {wanted}")
+    times = columns[0]
+    ready = columns[1]
+    douts = columns[2:]
+    half = vdd / 2
+
+    def bit(wave, time):
+        return int(value_at(times, wave, time) > half)
+
+    errors = []
+    first = next(k for k, a in enumerate(schedule.accesses) if a.kind in ("write", "read"))
+    if bit(ready, schedule.present_time(first - 1)):
+        errors.append(f"READY was already high before access {first}")
+    for k, access in enumerate(schedule.accesses):
+        if k == 0:
+            continue
+        expected = access.kind in ("write", "read")
+        if access.kind == "wait" and schedule.change is not None and k == schedule.change + 1:
+            expected = False
+        elif access.kind in ("idle", "wake", "wait"):
+            continue
+        if bit(ready, schedule.present_time(k)) != int(expected):
+            errors.append(f"READY was {int(not expected)} when access {k} ({access.kind}) was presented")
+
+    pattern_ok = 0
+    mode_change_errors = 0
+    for k, addr, word in schedule.reads():
+        read = sum(bit(douts[b], schedule.sample_time(k)) << b for b in range(BITS))
+        correct = BITS - bin(read ^ word).count("1")
+        after_change = schedule.change is not None and k >= schedule.change
+        print(f"read {k:3d} address {addr:2d} expected 0x{word:02X} got 0x{read:02X}"
+              f"{' after the mode change' if after_change else ''}", file=out)
+        if after_change:
+            mode_change_errors += BITS - correct
+        else:
+            pattern_ok += correct
+    for error in errors:
+        print(f"error: {error}", file=out)
+    if mode_change_errors:
+        print(f"error: {mode_change_errors} wrong bits in the reads at the mode change", file=out)
+    failed = bool(errors or mode_change_errors)
+    print(f"ready_errors = {len(errors)}", file=out)
+    print(f"mode_change_errors = {mode_change_errors}", file=out)
+    print(f"bits_ok = {0 if failed else pattern_ok}", file=out)
+    return 0 if failed else pattern_ok
+
+
+def write_decks(folder):
+    target = pathlib.Path(folder)
+    print(f"writing {target / 'macro.sp'}")
+    (target / "macro.sp").write_text(macro_deck())
+    print(f"writing {target / 'power.sp'}")
+    (target / "power.sp").write_text(power_deck())
+    print(f"writing {target / 'standby.sp'}")
+    (target / "standby.sp").write_text(standby_deck())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    write = commands.add_parser("write", help="write the generated decks")
+    write.add_argument("--out", default=str(ROOT / "benches"))
+    check = commands.add_parser("check", help="check a macro run in a signoff run folder")
+    check.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+    if args.command == "write":
+        write_decks(args.out)
+        return 0
+    import os
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    mode = os.environ.get("SIGNOFF_MODE")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if folder is None or mode is None or vdd is None:
+        print("error: SIGNOFF_DIR, SIGNOFF_MODE and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        check_macro(pathlib.Path(folder) / "macro.txt", float(mode) > 0.5, float(vdd))
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked by hand, with its fix and the test or run that covers it. A second reading of the plan gave the cases C1 to C4. "Not yet" means that no test covers the finding so far, and the finding is listed on the pending list of the sign-off.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - Switching tail legs by their gates shares VBN's charge with the leg gates, so VBN collapses at a mode change at ss, 1.62 V, -40 C. A four-access wake-up is also too short for VBN to settle at ss.
+     - VBN is one static line. Every leg and the reference diode have an identical series switch, and mode opens or closes switches only. The wake-up is counted per mode and sized from the settling run.
+     - Bench bias_settle (row bias_settling) at every corner. Bench macro reads right after READY rises from standby and after a mode change (rows function_tt and function).
+   * - R2
+     - serious
+     - Read SNM at sf, worst of 32 samples, falls near the limit with minimum access devices because of the kit's mismatch factor.
+     - Access devices 0.42/0.25 and pull-down devices 1.0/0.15. The read corner sf sits at 85 C.
+     - Bench snm (row read_snm) with 32 samples at every corner. The 300-sample run at sf and fs is not yet recorded.
+   * - R3
+     - serious
+     - The offset budget with the bare mismatch constant reads about half the kit's figure, so sense offset at tt misses 5 mV.
+     - The sizer and the latch sizing use the kit's full mismatch expression. The latch inputs have L of at least 0.3 um and an area of at least 0.6 um2.
+     - Test of the sizer's mismatch at 0.42/0.15 (55 mV). Bench offset (rows sense_offset_fast and sense_offset_low). The 300-sample runs are not yet recorded.
+   * - R4
+     - serious
+     - The gain falls at ss and fs, so the latch's share of the offset rises there.
+     - The sizer evaluates both modes at every corner and rejects a pair that leaves saturation at ff, 1.98 V, 85 C.
+     - The sizer's tables in doc/ for both modes. Offset at ss and fs in both modes outside CI is not yet recorded.
+   * - R5
+     - serious
+     - Whole-macro transients may run 10 to 25 minutes each, and 13 of them gate sign-off.
+     - Each run is held to 10 minutes. Power and standby use the fewest accesses that give their figure.
+     - Bench wall times at ss in the README.
+   * - R6
+     - moderate
+     - A cell that is never written starts at its metastable point and draws tens of microamperes.
+     - Every storage node and SR latch gets an initial condition, and the current benches refuse to average while a cell sits between 0.2 and 0.8 VDD.
+     - Benches power and standby print the number of undecided cells and the smallest cell split.
+   * - R7
+     - moderate
+     - The sequencer in d_cosim draws no current.
+     - The power and standby benches simulate the synthesised sequencer at transistor level.
+     - Benches power and standby.
+   * - R8
+     - moderate
+     - DOUT sampled before SAE reads the previous word.
+     - DOUT is valid from SAE plus the sense delay until the next read's SAE, and benches sample it at the end of cycle 3.
+     - Bench macro at ss in low-power mode. The check in the logic bench is not yet built.
+   * - R9
+     - moderate
+     - Inputs changing on the sampling edge race in d_cosim.
+     - Inputs are sampled on the edge that starts cycle 0, and benches change them on the falling edge in cycle 3.
+     - Sources of bench macro. The flow's input path report is not yet built.
+   * - R10
+     - moderate
+     - The split at SAE is full rail everywhere, so a model that prints VDD would pass.
+     - The model is compared along the discharge. The split bench also prints t100_ns.
+     - Bench split prints t100_ns. The model bench is not yet built.
+   * - R11
+     - moderate
+     - Standby at ff, 85 C may exceed 1 uA with the periphery.
+     - Measure one cell and one slice before sizes freeze.
+     - Bench cell_leakage and bench standby.
+   * - R12
+     - moderate
+     - A LUT without V_SB makes the headroom check optimistic by 0.16 to 0.25 V.
+     - The LUT sweeps V_SB and the sizer uses the pair's real source voltage.
+     - Test of the sizer against a hand-computed operating point at ss, -40 C.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - A write presented with a MODE change while READY is 1 can be dropped, or run in a mode the user did not expect.
+     - The access sampled with a MODE change is carried out in the old mode. READY is low during it, so the following access is the idle one in which the new mode is taken.
+     - Bench sequence (row review_mode_write). The logic bench around the model is not yet built.
+   * - C2
+     - A MODE change during wake-up lets READY rise before VBN has settled.
+     - Any MODE change before the wake-up ends restarts the full count with the new mode's length. EN and MODE sampled together load the count from the sampled MODE.
+     - Bench sequence (row review_wake_mode), both directions.
+   * - C3
+     - An offset bisection that draws new mismatch at every step reads a sigma that is too low.
+     - The bisection steps the input source with alter and never resets the circuit, and it runs twice on the same sample.
+     - Bench offset prints repeat_mv (row offset_repeat).
+   * - C4
+     - The user cannot tell which clock edge starts an access after reset.
+     - The first rising edge after RST_N is released starts cycle 0, and READY changes only on edges that start cycle 0.
+     - Bench sequence (rows review_first_edge and review_ready_edge).

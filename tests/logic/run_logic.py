@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Sequencer logic tests in Icarus."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RTL = ROOT / "rtl" / "sequencer.sv"
+NETLIST = ROOT / "build" / "synth" / "sequencer.v"
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+
+# Figures each testbench must print
+TESTS = {
+    "reset": ("reset_tb.sv", ["unknown_outputs"]),
+    "cases": ("sequencer_cases_tb.sv", [
+        "timing_failures", "idle_failures", "standby_failures", "mode_write_failures",
+        "wake_mode_failures", "first_edge_failures", "ready_edge_failures", "failures", "checks",
+    ]),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+)\s*$")
+
+
+def design_sources(netlist):
+    """Return the RTL, or the synthesised netlist with the kit's cell models."""
+    if not netlist:
+        return [], [str(RTL)]
+    if not NETLIST.is_file():
+        sys.exit(f"run_logic: {NETLIST} is missing, run the synthesis first")
+    defines = ["-DGATE_LEVEL", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.01"]
+    return defines, [str(CELL_MODELS / "primitives.v"), str(CELL_MODELS / "sky130_fd_sc_hd.v"),
+                     str(NETLIST)]
+
+
+def run_test(name, work, netlist):
+    """Compile and run one testbench, print its figures and return them."""
+    bench, expected = TESTS[name]
+    defines, sources = design_sources(netlist)
+    image = work / f"{name}.vvp"
+    compile_command = ["iverilog", "-g2012", *defines, "-o", str(image), *sources,
+                       str(ROOT / "tests" / "logic" / bench)]
+    print(f"run_logic: compiling {bench}" + (" against the netlist" if netlist else ""), flush=True)
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        print(result.stdout + result.stderr, flush=True)
+        sys.exit(f"run_logic: compile of {bench} failed")
+
+    print(f"run_logic: running {bench}", flush=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        elif line.startswith("FAIL") or line.startswith("case") or "READY rose" in line:
+            print(f"  {line.strip()}", flush=True)
+    if result.returncode != 0:
+        print(result.stderr, flush=True)
+        sys.exit(f"run_logic: simulation of {bench} failed")
+
+    # Refuse a run that printed no verdict
+    missing = [key for key in expected if key not in figures]
+    if missing:
+        sys.exit(f"run_logic: {bench} printed no {', '.join(missing)}")
+    if "checks" in figures and figures["checks"] <= 0:
+        sys.exit(f"run_logic: {bench} made no checks")
+    return {key: figures[key] for key in expected}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("test", choices=[*TESTS, "all"])
+    parser.add_argument("--netlist", action="store_true",
+                        help="simulate build/synth/sequencer.v with the kit's cell models")
+    args = parser.parse_args()
+
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    work.mkdir(parents=True, exist_ok=True)
+
+    names = list(TESTS) if args.test == "all" else [args.test]
+    for name in names:
+        for key, value in run_test(name, work, args.netlist).items():
+            print(f"{key} = {value:g}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
