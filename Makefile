@@ -13,7 +13,7 @@ CORNERS := tt ss ff sf fs
 MODE_fast := 1
 MODE_low := 0
 
-.PHONY: all lut size rtl synth sim test signoff clean check-mode check-corner
+.PHONY: all lut size rtl synth sim logic test signoff clean check-mode check-corner
 
 all: lut size rtl synth
 
@@ -41,13 +41,18 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 # Map the sequencer to kit cells
 synth: build/synth/sequencer.spice
 
-build/synth/sequencer.spice: rtl/sequencer.sv synth/sequencer.ys
+build/synth/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/spice_netlist.py
 	mkdir -p build/synth
-	yosys -q -s synth/sequencer.ys
+	yosys -q -c synth/sequencer.tcl
 
 # Run the macro pattern at one corner
 sim: check-mode check-corner rtl
-	$(PYTHON) benches/run_macro.py --mode $(MODE_$(MODE)) --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+	signoff sim signoff/nagmira.toml macro --corner $(CORNER) --at mode=$(MODE_$(MODE)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+# Run the sequencer's logic tests in Icarus
+logic: synth
+	$(PYTHON) tests/logic/run_logic.py all
+	$(PYTHON) tests/logic/run_logic.py --netlist all
 
 # Run what CI runs
 test: all
