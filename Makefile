@@ -13,9 +13,9 @@ CORNERS := tt ss ff sf fs
 MODE_fast := 1
 MODE_low := 0
 
-.PHONY: all lut size rtl synth sim logic test signoff clean check-mode check-corner
+.PHONY: all lut size sizes size-commit rtl synth sim logic test signoff clean check-mode check-corner
 
-all: lut size rtl synth
+all: lut sizes rtl synth
 
 check-mode:
 	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "error: unknown MODE '$(MODE)', use one of: $(MODES)" >&2; exit 2 ;; esac
@@ -27,9 +27,20 @@ check-corner:
 lut:
 	$(PYTHON) -m sizer.lut --out build/lut
 
-# Size the preamp for one mode
+# Size the preamp, fast mode writing the rebuilt netlist and low mode checking the committed one
 size: check-mode
-	$(PYTHON) -m sizer.size --mode $(MODE) --lut build/lut
+	mkdir -p build/size
+	$(PYTHON) -m sizer.size --mode $(MODE) --lut build/lut $(if $(filter fast,$(MODE)),--out build/size/preamp.spice) --report build/size/sizer_$(MODE).txt
+
+# Size in both modes
+sizes:
+	$(MAKE) size MODE=fast
+	$(MAKE) size MODE=low
+
+# Regenerate the committed preamp and its reports
+size-commit:
+	$(PYTHON) -m sizer.size --mode fast --lut build/lut --out ip/preamp.spice --report doc/sizer_fast.txt
+	$(PYTHON) -m sizer.size --mode low --lut build/lut --report doc/sizer_low.txt
 
 # Compile the sequencer for d_cosim
 rtl: build/rtl/sequencer.vvp

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-FORMAT = "nagmira-lut-1"
+FORMAT = "nagmira-lut-2"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CORNERS = {
     "tt": ("tt", 1.80, 27.0),
@@ -21,78 +21,102 @@ CORNERS = {
 }
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
-# Characterise one width because the kit's models are binned in W. The pair,
-# the legs and the switches all sit between 2 and 8 um.
-WIDTH = 4.0
-LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
-VGS_STEP = 0.03
-VDS_STEP = 0.06
-VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0)
-SWEEP_TOP = 1.98
+# Sweep W as well as L because the kit's models are binned in W (edges at 0.55, 1, 3, 5
+# and 7 um) and I_D/W moves by up to a third across them at short L. Each bin gets its
+# edges and one point inside.
+WIDTHS = (0.42, 0.55, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 10.0, 14.0)
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 4.0)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75)
+VGS_STEP = 0.04
+VGS_TOP = 2.0
 
-# Operating point quantities read from the device, stored per unit width
+# Sweep V_DS finely in triode, where the series switches sit, and coarsely in saturation
+VDS_SEGMENTS = ((0.0, 0.10, 0.02), (0.15, 0.50, 0.05), (0.6, 2.0, 0.1))
+
+# Operating point quantities read from the device, stored per unit width or per I_D
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vdsat", "vth", "cgg", "cgs", "cgd", "capbd", "capbs")
 STORED = ("gm_id", "id_w", "gds_id", "gmbs_id", "vdsat", "vth", "cgg_w", "cgs_w", "cgd_w", "cdb_w", "csb_w")
+CURRENT_FLOOR = 1e-30
+RATIO_FLOOR = 1e-18
+DEVICE_CACHE = 64
 
 
 class LutError(RuntimeError):
     pass
 
 
+def axis(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return np.round(start + step * np.arange(count), 6)
+
+
 def grid_axes():
-    vgs = np.round(np.arange(0.0, SWEEP_TOP + 1e-9, VGS_STEP), 6)
-    vds = np.round(np.arange(0.0, SWEEP_TOP + 1e-9, VDS_STEP), 6)
+    vgs = axis(0.0, VGS_TOP, VGS_STEP)
+    vds = np.concatenate([axis(*segment) for segment in VDS_SEGMENTS])
     return vgs, vds
 
 
-def instance_name(kind, index):
-    return "m.x{}{}.m{}".format(kind, index, DEVICES[kind])
+def instance_name(kind, width_index, length_index):
+    return "m.x{}{}_{}.m{}".format(kind, width_index, length_index, DEVICES[kind])
 
 
-def build_deck(corner, raw_prefix):
+def junctions(width):
+    """Drain and source area and perimeter of a single-finger device, 0.29 um diffusion"""
+    area = width * 0.29
+    perimeter = 2.0 * (width + 0.29)
+    return area, perimeter
+
+
+def build_deck(corner, kind, raw_prefix, widths, lengths, vsb):
     section, _, temp = CORNERS[corner]
     library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), LIBRARY)
+    sign = 1 if kind == "nfet" else -1
     lines = [
-        "gm/ID characterisation at corner {}".format(corner),
+        "gm/ID characterisation of {} at corner {}".format(kind, corner),
         ".lib {} {}".format(library, section),
         ".option num_threads=1",
         ".temp {}".format(temp),
         "vg g 0 0",
         "vd d 0 0",
         "vb b 0 0",
-        "* the p-channel devices see the mirror image of the n-channel biases",
-        "egp gp 0 g 0 -1",
-        "edp dp 0 d 0 -1",
-        "ebp bp 0 b 0 -1",
+        "* the device sees these biases, mirrored for a p-channel device",
+        "eg gate 0 g 0 {}".format(sign),
+        "ed drain 0 d 0 {}".format(sign),
+        "eb bulk 0 b 0 {}".format(sign),
     ]
-    ad = WIDTH * 0.29
-    pd = 2 * (WIDTH + 0.29)
-    for kind, node in (("nfet", ""), ("pfet", "p")):
-        for index, length in enumerate(LENGTHS):
-            lines.append("x{k}{i} d{n} g{n} 0 b{n} {m} w={w} l={l} ad={a:.4f} as={a:.4f} pd={p:.4f} ps={p:.4f}".format(
-                k=kind, i=index, n=node, m=DEVICES[kind], w=WIDTH, l=length, a=ad, p=pd))
-    saves = []
-    for kind in DEVICES:
-        for index in range(len(LENGTHS)):
+    for width_index, width in enumerate(widths):
+        for length_index, length in enumerate(lengths):
+            area, perimeter = junctions(width)
+            lines.append("x{k}{i}_{j} drain gate 0 bulk {m} w={w} l={l} ad={a:.4f} as={a:.4f} pd={p:.4f} ps={p:.4f}".format(
+                k=kind, i=width_index, j=length_index, m=DEVICES[kind], w=width, l=length, a=area, p=perimeter))
+    saves = ["v(d)"]
+    for width_index in range(len(widths)):
+        for length_index in range(len(lengths)):
             for quantity in QUANTITIES:
-                saves.append("@{}[{}]".format(instance_name(kind, index), quantity))
+                saves.append("@{}[{}]".format(instance_name(kind, width_index, length_index), quantity))
     lines.append(".control")
     lines.append("set filetype=binary")
-    for start in range(0, len(saves), 20):
-        lines.append("save " + " ".join(saves[start:start + 20]))
-    for step, vsb in enumerate(VSB):
-        lines.append("alter vb dc = {}".format(-vsb))
-        lines.append("dc vg 0 {top} {gs} vd 0 {top} {ds}".format(top=SWEEP_TOP, gs=VGS_STEP, ds=VDS_STEP))
-        lines.append("write {}{}.raw all".format(raw_prefix, step))
-        lines.append("destroy all")
+    for start in range(0, len(saves), 16):
+        lines.append("save " + " ".join(saves[start:start + 16]))
+    for step, source_bulk in enumerate(vsb):
+        lines.append("alter vb dc = {}".format(-source_bulk))
+        for segment, (start, stop, increment) in enumerate(VDS_SEGMENTS):
+            # Extend each stop by half a step so that rounding keeps the last point
+            lines.append("dc vg 0 {} {} vd {} {} {}".format(
+                VGS_TOP + VGS_STEP / 2, VGS_STEP, start, stop + increment / 2, increment))
+            lines.append("write {}{}_{}.raw all".format(raw_prefix, step, segment))
+            lines.append("destroy all")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 def read_raw(path):
-    with open(path, "rb") as handle:
-        blob = handle.read()
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise LutError("{}: ngspice wrote no result ({})".format(path, error)) from None
     marker = blob.find(b"Binary:\n")
     if marker < 0:
         raise LutError("{}: not a binary ngspice raw file".format(path))
@@ -110,181 +134,284 @@ def read_raw(path):
         elif in_vars and line.strip():
             names.append(line.split()[1])
     data = np.frombuffer(blob[marker + 8:], dtype="<f8")
-    if count_vars is None or count_points is None or data.size != count_vars * count_points:
+    if count_vars is None or count_points is None or len(names) != count_vars or data.size != count_vars * count_points:
         raise LutError("{}: raw file is truncated".format(path))
     data = data.reshape(count_points, count_vars)
     vectors = {}
     for column, name in enumerate(names):
         name = name.lower()
-        # Strip the i() or v() that ngspice wraps around some device quantities
-        if name[:2] in ("i(", "v(") and name[2:3] == "@" and name.endswith(")"):
+        # Strip the v() or i() that ngspice wraps around some device quantities
+        if name[:3] in ("v(@", "i(@") and name.endswith(")"):
             name = name[2:-1]
         vectors[name] = data[:, column]
     return vectors
 
 
-def characterise(corner, out_dir, log):
+def characterise(corner, kind, out_dir, log, widths=WIDTHS, lengths=LENGTHS, vsb=VSB):
+    """Sweep one device type at one corner and write its tables"""
     vgs, vds = grid_axes()
-    with tempfile.TemporaryDirectory(prefix="lut_" + corner + "_") as work:
+    shape = (len(widths), len(lengths), len(vsb), len(vgs), len(vds))
+    raw = {quantity: np.zeros(shape) for quantity in QUANTITIES}
+    with tempfile.TemporaryDirectory(prefix="lut_{}_{}_".format(corner, kind)) as work:
         prefix = os.path.join(work, "sweep")
         deck = os.path.join(work, "lut.sp")
         with open(deck, "w") as handle:
-            handle.write(build_deck(corner, prefix))
+            handle.write(build_deck(corner, kind, prefix, widths, lengths, vsb))
         start = time.time()
-        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=work)
         if result.returncode != 0:
-            raise LutError("ngspice failed at corner {}:\n{}".format(corner, result.stdout[-2000:] + result.stderr[-2000:]))
-        log("  {} simulated in {:.0f} s".format(corner, time.time() - start))
-        tables = {}
-        shape = (len(LENGTHS), len(VSB), len(vgs), len(vds))
-        for kind in DEVICES:
-            raw = {quantity: np.zeros(shape) for quantity in QUANTITIES}
-            for step in range(len(VSB)):
-                vectors = read_raw("{}{}.raw".format(prefix, step))
-                for index in range(len(LENGTHS)):
-                    for quantity in QUANTITIES:
-                        key = "@{}[{}]".format(instance_name(kind, index), quantity)
-                        if key not in vectors:
-                            raise LutError("corner {}: vector {} missing from the sweep".format(corner, key))
-                        # Inner sweep is V_GS, outer is V_DS
-                        raw[quantity][index, step] = vectors[key].reshape(len(vds), len(vgs)).T
-            current = np.maximum(np.abs(raw["id"]), 1e-18)
-            tables[kind + "_gm_id"] = np.abs(raw["gm"]) / current
-            tables[kind + "_id_w"] = current / WIDTH
-            tables[kind + "_gds_id"] = np.abs(raw["gds"]) / current
-            tables[kind + "_gmbs_id"] = np.abs(raw["gmbs"]) / current
-            tables[kind + "_vdsat"] = np.abs(raw["vdsat"])
-            tables[kind + "_vth"] = np.abs(raw["vth"])
-            tables[kind + "_cgg_w"] = np.abs(raw["cgg"]) / WIDTH
-            tables[kind + "_cgs_w"] = np.abs(raw["cgs"]) / WIDTH
-            tables[kind + "_cgd_w"] = np.abs(raw["cgd"]) / WIDTH
-            tables[kind + "_cdb_w"] = np.abs(raw["capbd"]) / WIDTH
-            tables[kind + "_csb_w"] = np.abs(raw["capbs"]) / WIDTH
+            raise LutError("ngspice failed on {} at corner {}:\n{}".format(
+                kind, corner, result.stdout[-2000:] + result.stderr[-2000:]))
+        log("  {} {} simulated in {:.0f} s".format(corner, kind, time.time() - start))
+
+        # Gather the V_DS segments of each V_SB step, V_GS being the inner sweep
+        for step in range(len(vsb)):
+            blocks = {quantity: [] for quantity in QUANTITIES}
+            drain = []
+            for segment in range(len(VDS_SEGMENTS)):
+                vectors = read_raw("{}{}_{}.raw".format(prefix, step, segment))
+                if "v(d)" not in vectors:
+                    raise LutError("corner {}: drain voltage missing from the sweep".format(corner))
+                count = vectors["v(d)"].size // len(vgs)
+                if count * len(vgs) != vectors["v(d)"].size:
+                    raise LutError("corner {}: sweep of {} points does not fit {} V_GS steps".format(
+                        corner, vectors["v(d)"].size, len(vgs)))
+                drain.append(vectors["v(d)"].reshape(count, len(vgs))[:, 0])
+                for quantity in QUANTITIES:
+                    columns = []
+                    for width_index in range(len(widths)):
+                        for length_index in range(len(lengths)):
+                            key = "@{}[{}]".format(instance_name(kind, width_index, length_index), quantity)
+                            if key not in vectors:
+                                raise LutError("corner {}: vector {} missing from the sweep".format(corner, key))
+                            columns.append(vectors[key].reshape(count, len(vgs)).T)
+                    blocks[quantity].append(np.stack(columns))
+            drain = np.concatenate(drain)
+            if drain.size != len(vds) or np.max(np.abs(drain - vds)) > 1e-6:
+                raise LutError("corner {}: swept V_DS points differ from the grid".format(corner))
+            for quantity in QUANTITIES:
+                merged = np.concatenate(blocks[quantity], axis=2)
+                raw[quantity][:, :, step] = merged.reshape(len(widths), len(lengths), len(vgs), len(vds))
+
+    # Normalise to width and to current
+    per_width = np.asarray(widths, float).reshape(-1, 1, 1, 1, 1)
+    current = np.maximum(np.abs(raw["id"]), RATIO_FLOOR)
+    tables = {
+        "gm_id": np.abs(raw["gm"]) / current,
+        "id_w": np.abs(raw["id"]) / per_width,
+        "gds_id": np.abs(raw["gds"]) / current,
+        "gmbs_id": np.abs(raw["gmbs"]) / current,
+        "vdsat": np.abs(raw["vdsat"]),
+        "vth": np.abs(raw["vth"]),
+        "cgg_w": np.abs(raw["cgg"]) / per_width,
+        "cgs_w": np.abs(raw["cgs"]) / per_width,
+        "cgd_w": np.abs(raw["cgd"]) / per_width,
+        "cdb_w": np.abs(raw["capbd"]) / per_width,
+        "csb_w": np.abs(raw["capbs"]) / per_width,
+    }
+    tables = {name: table.astype(np.float32) for name, table in tables.items()}
+    for name, table in tables.items():
+        if not np.all(np.isfinite(table)):
+            raise LutError("corner {}: {} {} has non-finite values".format(corner, kind, name))
+
     section, vdd, temp = CORNERS[corner]
-    path = os.path.join(out_dir, corner + ".npz")
-    np.savez_compressed(path, format=np.array(FORMAT), corner=np.array(corner), section=np.array(section),
-                        vdd=np.array(vdd), temp=np.array(temp), width=np.array(WIDTH),
-                        length=np.array(LENGTHS), vsb=np.array(VSB), vgs=vgs, vds=vds, **tables)
-    log("  {} written to {}".format(corner, path))
+    path = table_path(out_dir, corner, kind)
+    np.savez(path, format=np.array(FORMAT), corner=np.array(corner), kind=np.array(kind), section=np.array(section),
+             vdd=np.array(vdd), temp=np.array(temp), width=np.array(widths, float), length=np.array(lengths, float),
+             vsb=np.array(vsb, float), vgs=vgs, vds=vds,
+             **tables)
+    log("  {} {} written to {}".format(corner, kind, path))
     return path
 
 
-def generate(out_dir, corners, jobs=2, log=print):
+def table_path(directory, corner, kind):
+    return os.path.join(directory, "{}_{}.npz".format(corner, kind))
+
+
+def generate(out_dir, corners, jobs=2, log=print, widths=WIDTHS, lengths=LENGTHS, vsb=VSB):
     os.makedirs(out_dir, exist_ok=True)
-    log("characterising {} at {} corners, {} at a time".format(", ".join(DEVICES.values()), len(corners), jobs))
+    tasks = [(corner, kind) for corner in corners for kind in DEVICES]
+    log("characterising {} at {} corners, {} ngspice runs at a time".format(
+        " and ".join(DEVICES.values()), len(corners), jobs))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        paths = list(pool.map(lambda corner: characterise(corner, out_dir, log), corners))
-    return paths
+        futures = [pool.submit(characterise, corner, kind, out_dir, log, widths, lengths, vsb) for corner, kind in tasks]
+        return [future.result() for future in futures]
+
+
+def _weights(axis_values, value, name):
+    """Neighbours and fraction of a value on an ascending axis, refusing to extrapolate"""
+    if value < axis_values[0] - 1e-9 or value > axis_values[-1] + 1e-9:
+        raise LutError("{} = {:.4g} is outside the table ({:.4g} to {:.4g})".format(
+            name, value, axis_values[0], axis_values[-1]))
+    if len(axis_values) == 1:
+        return 0, 0, 0.0
+    value = min(max(value, axis_values[0]), axis_values[-1])
+    upper = int(np.searchsorted(axis_values, value, side="right"))
+    upper = min(max(upper, 1), len(axis_values) - 1)
+    lower = upper - 1
+    fraction = (value - axis_values[lower]) / (axis_values[upper] - axis_values[lower])
+    return lower, upper, float(fraction)
+
+
+def _inverse_weights(axis_values, value, name):
+    """Neighbours and fraction of a size on an ascending axis, linear in its inverse"""
+    if value < axis_values[0] - 1e-9 or value > axis_values[-1] + 1e-9:
+        raise LutError("{} = {:.4g} um is outside the table ({:.4g} to {:.4g} um)".format(
+            name, value, axis_values[0], axis_values[-1]))
+    lower, upper, _ = _weights(axis_values, value, name)
+    if lower == upper:
+        return lower, upper, 0.0
+    fraction = (1.0 / value - 1.0 / axis_values[lower]) / (1.0 / axis_values[upper] - 1.0 / axis_values[lower])
+    return lower, upper, float(min(max(fraction, 0.0), 1.0))
 
 
 class Table:
-    """One corner's tables with interpolation in L, V_SB, V_GS and V_DS"""
+    """One corner's tables of one device type, read on demand"""
 
-    def __init__(self, path):
-        if not os.path.isfile(path):
-            raise LutError("LUT {} is missing; run make lut".format(path))
+    def __init__(self, directory, corner, kind):
+        self.path = table_path(directory, corner, kind)
+        if not os.path.isfile(self.path):
+            raise LutError("LUT file {} is missing; run make lut".format(self.path))
         try:
-            with np.load(path, allow_pickle=False) as data:
-                content = {key: data[key] for key in data.files}
+            self._archive = np.load(self.path, allow_pickle=False)
+            header = {key: self._archive[key] for key in
+                      ("format", "corner", "kind", "vdd", "temp", "width", "length", "vsb", "vgs", "vds")}
         except Exception as error:
-            raise LutError("LUT {} cannot be read ({}); run make lut".format(path, error)) from None
-        if str(content.get("format", "")) != FORMAT:
-            raise LutError("LUT {} has no {} format tag; run make lut".format(path, FORMAT))
-        self.corner = str(content["corner"])
-        self.vdd = float(content["vdd"])
-        self.temp = float(content["temp"])
-        self.length = np.asarray(content["length"], float)
-        self.vsb = np.asarray(content["vsb"], float)
-        self.vgs = np.asarray(content["vgs"], float)
-        self.vds = np.asarray(content["vds"], float)
-        shape = (len(self.length), len(self.vsb), len(self.vgs), len(self.vds))
-        self.data = {}
-        for kind in DEVICES:
-            for name in STORED:
-                key = kind + "_" + name
-                if key not in content:
-                    raise LutError("LUT {} lacks table {}".format(path, key))
-                array = np.asarray(content[key], float)
-                if array.shape != shape or not np.all(np.isfinite(array)):
-                    raise LutError("LUT {} table {} is garbled (shape {} or non-finite values)".format(path, key, array.shape))
-                self.data[key] = array
+            raise LutError("LUT file {} cannot be read ({}); run make lut".format(self.path, error)) from None
+        if str(header["format"]) != FORMAT:
+            raise LutError("LUT file {} is not of format {}; run make lut".format(self.path, FORMAT))
+        if str(header["corner"]) != corner or str(header["kind"]) != kind:
+            raise LutError("LUT file {} holds {} {}, not {} {}".format(
+                self.path, header["kind"], header["corner"], kind, corner))
+        self.corner = corner
+        self.kind = kind
+        self.vdd = float(header["vdd"])
+        self.temp = float(header["temp"])
+        self.width = np.asarray(header["width"], float)
+        self.length = np.asarray(header["length"], float)
+        self.vsb = np.asarray(header["vsb"], float)
+        self.vgs = np.asarray(header["vgs"], float)
+        self.vds = np.asarray(header["vds"], float)
+        for name in ("width", "length", "vsb", "vgs", "vds"):
+            values = getattr(self, name)
+            if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+                raise LutError("LUT file {} has a garbled {} axis".format(self.path, name))
+        self.shape = (len(self.width), len(self.length), len(self.vsb), len(self.vgs), len(self.vds))
+        self._tables = {}
+        self._devices = {}
 
-    @staticmethod
-    def _weights(axis, value, name):
-        if value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
-            raise LutError("{} = {:.4g} is outside the table ({:.4g} to {:.4g})".format(name, value, axis[0], axis[-1]))
-        value = min(max(value, axis[0]), axis[-1])
-        upper = int(np.searchsorted(axis, value, side="right"))
-        upper = min(max(upper, 1), len(axis) - 1)
-        lower = upper - 1
-        fraction = (value - axis[lower]) / (axis[upper] - axis[lower])
-        return lower, upper, fraction
+    def table(self, name):
+        if name not in self._tables:
+            if name not in STORED:
+                raise LutError("no table {} in a LUT".format(name))
+            try:
+                array = np.asarray(self._archive[name])
+            except Exception as error:
+                raise LutError("LUT file {} table {} cannot be read ({}); run make lut".format(
+                    self.path, name, error)) from None
+            if array.shape != self.shape or array.dtype.kind != "f" or not np.all(np.isfinite(array)):
+                raise LutError("LUT file {} table {} is garbled (shape {} or non-finite values); run make lut".format(
+                    self.path, name, array.shape))
+            self._tables[name] = array
+        return self._tables[name]
 
-    def lookup(self, kind, name, length, vgs, vds, vsb=0.0):
-        """Quantity at one bias, linear in V_GS, V_DS, V_SB and in log L"""
-        table = self.data[kind + "_" + name]
-        log_length = np.log(self.length)
-        points = [
-            self._weights(log_length, np.log(length), "L"),
-            self._weights(self.vsb, vsb, "V_SB"),
-            self._weights(self.vgs, vgs, "V_GS"),
-            self._weights(self.vds, vds, "V_DS"),
-        ]
-        # Interpolate linearly in L, V_SB and V_DS on the two V_GS neighbours
-        neighbours = []
-        for gate_side in (0, 1):
-            total = 0.0
-            for corner_index in range(8):
-                weight = 1.0
-                index = []
-                for axis in (0, 1, 3):
-                    lower, upper, fraction = points[axis]
-                    bit = corner_index >> (0, 1, 3).index(axis) & 1
-                    weight *= fraction if bit else 1.0 - fraction
-                    index.append(upper if bit else lower)
-                if weight:
-                    total += weight * table[index[0], index[1], points[2][gate_side], index[2]]
-            neighbours.append(total)
-        fraction = points[2][2]
+    def device(self, width, length):
+        key = (round(width, 6), round(length, 6))
+        if key not in self._devices:
+            # Forget old geometries now and then, since a search visits many
+            if len(self._devices) >= DEVICE_CACHE:
+                self._devices.clear()
+            self._devices[key] = Device(self, width, length)
+        return self._devices[key]
 
-        # Interpolate the current exponentially in V_GS, since it is exponential below threshold
-        if name == "id_w":
-            low, high = (np.log(max(value, 1e-30)) for value in neighbours)
-            return float(np.exp(low + fraction * (high - low)))
-        return float(neighbours[0] + fraction * (neighbours[1] - neighbours[0]))
 
-    def vgs_for_current(self, kind, length, id_w, vds, vsb=0.0):
-        """V_GS that gives a current per width, by bisection over the table range"""
-        low, high = self.vgs[0], self.vgs[-1]
-        if self.lookup(kind, "id_w", length, high, vds, vsb) < id_w:
-            raise LutError("{} L={} cannot carry {:.3g} A/um at V_DS={:.3f} V_SB={:.3f} within the table".format(
-                kind, length, id_w, vds, vsb))
-        for _ in range(60):
+class Device:
+    """One geometry at one corner, interpolated in 1/W and 1/L from the table"""
+
+    def __init__(self, table, width, length):
+        self.table = table
+        self.kind = table.kind
+        self.width = width
+        self.length = length
+        lower_w, upper_w, fraction_w = _inverse_weights(table.width, width, "W")
+        lower_l, upper_l, fraction_l = _inverse_weights(table.length, length, "L")
+        self._neighbours = []
+        for index_w, weight_w in ((lower_w, 1.0 - fraction_w), (upper_w, fraction_w)):
+            for index_l, weight_l in ((lower_l, 1.0 - fraction_l), (upper_l, fraction_l)):
+                if weight_w * weight_l:
+                    self._neighbours.append((index_w, index_l, weight_w * weight_l))
+        self._planes = {}
+
+    def _plane(self, name):
+        """Table of one quantity over V_SB, V_GS and V_DS at this geometry"""
+        if name not in self._planes:
+            array = self.table.table(name)
+            plane = 0.0
+            for index_w, index_l, weight in self._neighbours:
+                values = np.asarray(array[index_w, index_l], float)
+                # Blend the current in log, since it is exponential below threshold
+                if name == "id_w":
+                    values = np.log(np.maximum(values, CURRENT_FLOOR))
+                plane = plane + weight * values
+            self._planes[name] = plane
+        return self._planes[name]
+
+    def lookup(self, name, vgs, vds, vsb=0.0):
+        """Quantity at one bias, log-linear in V_GS and V_SB for the current, linear otherwise"""
+        plane = self._plane(name)
+        table = self.table
+        low_b, high_b, fraction_b = _weights(table.vsb, vsb, "V_SB")
+        low_g, high_g, fraction_g = _weights(table.vgs, vgs, "V_GS")
+        low_d, high_d, fraction_d = _weights(table.vds, vds, "V_DS")
+        values = []
+        for index_d in (low_d, high_d):
+            value = 0.0
+            for index_b, weight_b in ((low_b, 1.0 - fraction_b), (high_b, fraction_b)):
+                for index_g, weight_g in ((low_g, 1.0 - fraction_g), (high_g, fraction_g)):
+                    weight = weight_b * weight_g
+                    if weight:
+                        value += weight * plane[index_b, index_g, index_d]
+            values.append(np.exp(value) if name == "id_w" else value)
+        return float(values[0] + fraction_d * (values[1] - values[0]))
+
+    def current(self, vgs, vds, vsb=0.0):
+        return self.width * self.lookup("id_w", vgs, max(vds, 0.0), vsb)
+
+    def vgs_for_gm_id(self, gm_id, vds, vsb=0.0, count=50):
+        """V_GS of a gm/ID on the falling branch above 0.25 V"""
+        low, high = 0.25, float(self.table.vgs[-1])
+        if self.lookup("gm_id", low, vds, vsb) < gm_id:
+            raise LutError("{} {:.3f}/{:.3f} at {} cannot reach gm/ID {:.2f} /V".format(
+                self.kind, self.width, self.length, self.table.corner, gm_id))
+        if self.lookup("gm_id", high, vds, vsb) > gm_id:
+            raise LutError("{} {:.3f}/{:.3f} at {} cannot fall to gm/ID {:.2f} /V within the table".format(
+                self.kind, self.width, self.length, self.table.corner, gm_id))
+        for _ in range(count):
             middle = 0.5 * (low + high)
-            if self.lookup(kind, "id_w", length, middle, vds, vsb) < id_w:
+            if self.lookup("gm_id", middle, vds, vsb) > gm_id:
                 low = middle
             else:
                 high = middle
         return 0.5 * (low + high)
 
-    def vgs_for_gm_id(self, kind, length, gm_id, vds, vsb=0.0):
-        """V_GS that gives a gm/ID above threshold, by bisection on the falling branch"""
-        low, high = 0.25, self.vgs[-1]
-        if self.lookup(kind, "gm_id", length, low, vds, vsb) < gm_id:
-            raise LutError("{} L={} cannot reach gm/ID {:.2f} /V".format(kind, length, gm_id))
-        if self.lookup(kind, "gm_id", length, high, vds, vsb) > gm_id:
-            raise LutError("{} L={} cannot fall to gm/ID {:.2f} /V within the table".format(kind, length, gm_id))
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if self.lookup(kind, "gm_id", length, middle, vds, vsb) > gm_id:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+
+class Corner:
+    """Both device types at one corner"""
+
+    def __init__(self, directory, corner):
+        self.name = corner
+        self.tables = {kind: Table(directory, corner, kind) for kind in DEVICES}
+        self.vdd = self.tables["nfet"].vdd
+        self.temp = self.tables["nfet"].temp
+
+    def device(self, kind, width, length):
+        return self.tables[kind].device(width, length)
 
 
 def load(directory, corner):
-    return Table(os.path.join(directory, corner + ".npz"))
+    if corner not in CORNERS:
+        raise LutError("unknown corner {}".format(corner))
+    return Corner(directory, corner)
 
 
 def main(argv=None):
@@ -298,11 +425,16 @@ def main(argv=None):
     if unknown:
         print("error: unknown corner {}".format(", ".join(unknown)), file=sys.stderr)
         return 2
+    if not 1 <= arguments.jobs <= 2:
+        print("error: --jobs must be 1 or 2", file=sys.stderr)
+        return 2
     start = time.time()
     try:
-        generate(arguments.out, corners, arguments.jobs)
+        generate(arguments.out, corners, arguments.jobs, log=lambda text: print(text, flush=True))
         for corner in corners:
-            load(arguments.out, corner)
+            for table in load(arguments.out, corner).tables.values():
+                for name in STORED:
+                    table.table(name)
     except LutError as error:
         print("error: {}".format(error), file=sys.stderr)
         return 1
