@@ -376,7 +376,7 @@ def standby_deck():
     lines = header("Nagmira standby current, EN low and the clock stopped", f"{STANDBY_STOP:.6g}",
                    ["build/synth/sequencer.spice"])
     lines += [f".csparam average_start = {STANDBY_STOP / 2:.6g}",
-              ".csparam average_stop = {tstop}",
+              f".csparam average_stop = {STANDBY_STOP:.6g}",
               ".param mode = 1",
               "",
               "* Drive the clock and the inputs"]

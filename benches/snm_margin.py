@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 MINIMUM_POINTS = 50
+SPAN_TOLERANCE = 5e-3
 
 
 class ButterflyError(Exception):
@@ -27,7 +28,7 @@ def read_butterfly(path):
             try:
                 values = [float(field) for field in fields]
             except ValueError:
-                # Skip the header line of vector names only
+                # Skip the header lines ahead of the data
                 if rows:
                     raise ButterflyError(f"{path}: unparsable line {line.strip()!r}")
                 continue
@@ -42,6 +43,12 @@ def read_butterfly(path):
     sweep = data[:, 0]
     if not np.all(np.diff(sweep) > 0):
         raise ButterflyError(f"{path}: the swept input is not increasing")
+
+    # Refuse a sweep that stopped short, since half a butterfly gives a wrong square
+    high = float(np.max(data[:, 1:]))
+    if abs(sweep[0]) > SPAN_TOLERANCE or sweep[-1] < high - SPAN_TOLERANCE:
+        raise ButterflyError(
+            f"{path}: the sweep covers {sweep[0]:.3f} to {sweep[-1]:.3f} V, not 0 to the high output {high:.3f} V")
     return sweep, data[:, 1], data[:, 2]
 
 

@@ -1,150 +1,159 @@
-Bitline split of the slice in fast mode
+Bitline split of the slice at sense enable
 .option num_threads=1
+.include $ROOT/ip/sense_amp.spice
+.include $ROOT/ip/slice.spice
+
+.param cycle={mode > 0.5 ? 5n : 20n}
+.param edge=0.1n
+.csparam supply={vdd}
+.csparam cycle={cycle}
 
 Vdd vdd 0 {vdd}
-.csparam supply={vdd}
 
-* Drive the controls through kit buffers
-* Access one reads row 0 (stored 1) in cycles 0 to 3, access two reads row 15 (stored 0) in cycles 4 to 7
-.param cycle={mode > 0.5 ? 5n : 20n}
-.csparam cycle={cycle}
-Vpre pre_in 0 pwl(0 0 {cycle} 0 {cycle+0.1n} {vdd} {4*cycle} {vdd} {4*cycle+0.1n} 0 {5*cycle} 0 {5*cycle+0.1n} {vdd})
-Vwle wle_in 0 pwl(0 0 {cycle} 0 {cycle+0.1n} {vdd} {2*cycle} {vdd} {2*cycle+0.1n} 0 {5*cycle} 0 {5*cycle+0.1n} {vdd} {6*cycle} {vdd} {6*cycle+0.1n} 0)
-Vsae sae_in 0 pwl(0 0 {2.5*cycle} 0 {2.5*cycle+0.1n} {vdd} {4*cycle} {vdd} {4*cycle+0.1n} 0 {6.5*cycle} 0 {6.5*cycle+0.1n} {vdd} {8*cycle} {vdd} {8*cycle+0.1n} 0)
-Vaddr addr_in 0 pwl(0 0 {3.5*cycle} 0 {3.5*cycle+0.1n} {vdd})
-Vfast fast_in 0 {vdd*mode}
-Vslow slow_in 0 {vdd*(1-mode)}
-Vhigh high_in 0 {vdd}
-Vlow low_in 0 0
-Xbpre pre_in 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_4
-Xbwle wle_in 0 0 vdd vdd wle sky130_fd_sc_hd__buf_4
-Xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
-Xba0 addr_in 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
-Xba1 addr_in 0 0 vdd vdd a1 sky130_fd_sc_hd__buf_2
-Xba2 addr_in 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
-Xba3 addr_in 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
-Xbcsel0 high_in 0 0 vdd vdd csel0 sky130_fd_sc_hd__buf_4
-Xbcsel1 low_in 0 0 vdd vdd csel1 sky130_fd_sc_hd__buf_4
-Xbcseln0 low_in 0 0 vdd vdd csel_n0 sky130_fd_sc_hd__buf_4
-Xbcseln1 high_in 0 0 vdd vdd csel_n1 sky130_fd_sc_hd__buf_4
-Xbwde low_in 0 0 vdd vdd wde sky130_fd_sc_hd__buf_2
-Xbdq low_in 0 0 vdd vdd dq sky130_fd_sc_hd__buf_2
-Xbtail high_in 0 0 vdd vdd tail_on sky130_fd_sc_hd__buf_2
-Xbfast fast_in 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
-Xbfastn slow_in 0 0 vdd vdd fast_n sky130_fd_sc_hd__buf_2
+* Drive the sequencer's outputs with the edges of its flip-flops
+* Access one reads row 0 in cycles 0 to 3, access two reads row 15 in cycles 4 to 7
+Vpre pre_d 0 pwl(0 0 {cycle} 0 {cycle+edge} {vdd} {4*cycle} {vdd} {4*cycle+edge} 0 {5*cycle} 0 {5*cycle+edge} {vdd})
+Vwle wle_d 0 pwl(0 0 {cycle} 0 {cycle+edge} {vdd} {2*cycle} {vdd} {2*cycle+edge} 0 {5*cycle} 0 {5*cycle+edge} {vdd} {6*cycle} {vdd} {6*cycle+edge} 0)
+Vsae sae_d 0 pwl(0 0 {2.5*cycle} 0 {2.5*cycle+edge} {vdd} {4*cycle} {vdd} {4*cycle+edge} 0 {6.5*cycle} 0 {6.5*cycle+edge} {vdd} {8*cycle} {vdd})
+Vrow row_d 0 pwl(0 0 {4*cycle} 0 {4*cycle+edge} {vdd})
+Vfast fast_d 0 {vdd*mode}
+Vfastn fast_n_d 0 {vdd*(1-mode)}
+Vhigh high_d 0 {vdd}
+Vlow low_d 0 0
 
-* Bias the tail line like the bias block, a poly resistor into a diode NMOS
-Xrref vdd vbn 0 sky130_fd_pr__res_high_po_0p35 l=40
-Xnref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Buffer them as the top level does
+XBPRE pre_d 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_16
+XBWLE wle_d 0 0 vdd vdd wle sky130_fd_sc_hd__buf_4
+XBWDE low_d 0 0 vdd vdd wde sky130_fd_sc_hd__buf_8
+XBSAE sae_d 0 0 vdd vdd sae sky130_fd_sc_hd__buf_16
+XBTAIL high_d 0 0 vdd vdd tail_on sky130_fd_sc_hd__buf_4
+XBFAST fast_d 0 0 vdd vdd fast sky130_fd_sc_hd__buf_4
+XBFASTN fast_n_d 0 0 vdd vdd fast_n sky130_fd_sc_hd__buf_4
+XBROW0 row_d 0 0 vdd vdd row0 sky130_fd_sc_hd__buf_2
+XBROW1 row_d 0 0 vdd vdd row1 sky130_fd_sc_hd__buf_2
+XBROW2 row_d 0 0 vdd vdd row2 sky130_fd_sc_hd__buf_2
+XBROW3 row_d 0 0 vdd vdd row3 sky130_fd_sc_hd__buf_2
+XBCS0 high_d 0 0 vdd vdd csel0 sky130_fd_sc_hd__buf_8
+XBCS1 low_d 0 0 vdd vdd csel1 sky130_fd_sc_hd__buf_8
+XBCSN0 low_d 0 0 vdd vdd csel_n0 sky130_fd_sc_hd__buf_8
+XBCSN1 high_d 0 0 vdd vdd csel_n1 sky130_fd_sc_hd__buf_8
+XBDQ low_d 0 0 vdd vdd dq sky130_fd_sc_hd__buf_2
 
-* Decode the rows
-Xdec a0 a1 a2 a3 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+* Load the control lines with the top level's wire estimates
+CWPRE pre_n 0 60f
+CWSAE sae 0 40f
+CWWDE wde 0 40f
+CWTAIL tail_on 0 40f
+CWFAST fast 0 40f
+CWFASTN fast_n 0 40f
+CWCS0 csel0 0 40f
+CWCS1 csel1 0 40f
+CWCSN0 csel_n0 0 40f
+CWCSN1 csel_n1 0 40f
+CWVBN vbn 0 60f
 
-* Load each wordline with the other seven slices, 4 access gates and 13 fF of wire each
-Cother0 wl0 0 126f
-Cother1 wl1 0 126f
-Cother2 wl2 0 126f
-Cother3 wl3 0 126f
-Cother4 wl4 0 126f
-Cother5 wl5 0 126f
-Cother6 wl6 0 126f
-Cother7 wl7 0 126f
-Cother8 wl8 0 126f
-Cother9 wl9 0 126f
-Cother10 wl10 0 126f
-Cother11 wl11 0 126f
-Cother12 wl12 0 126f
-Cother13 wl13 0 126f
-Cother14 wl14 0 126f
-Cother15 wl15 0 126f
+* Load them with the other seven slices, each port's charge per swing measured on one slice at tt
+COTHERPRE pre_n 0 59f
+COTHERSAE sae 0 36f
+COTHERWDE wde 0 29f
+COTHERTAIL tail_on 0 5f
+COTHERFAST fast 0 16f
+COTHERFASTN fast_n 0 173f
+COTHERCS0 csel0 0 15f
+COTHERCS1 csel1 0 15f
+COTHERCSN0 csel_n0 0 12f
+COTHERCSN1 csel_n1 0 12f
+COTHERVBN vbn 0 207f
 
-* Place the slice and load its output
-Xslice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n csel0 csel1 csel_n0 csel_n1 wde dq sae vbn tail_on fast fast_n dout sl slb vdd 0 slice
-Xload dout 0 0 vdd vdd dout_n sky130_fd_sc_hd__inv_2
+* Decode the rows and bias the tails
+XDEC row0 row1 row2 row3 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+XBIAS tail_on vbn vdd 0 bias
 
-* Start with precharged lines and every cell written
-.ic v(xslice.bl0)={vdd} v(xslice.blb0)={vdd} v(xslice.bl1)={vdd} v(xslice.blb1)={vdd} v(sl)={vdd} v(slb)={vdd}
-.ic v(xslice.xcol0_r0.q)={vdd} v(xslice.xcol0_r0.qb)=0
-+ v(xslice.xcol1_r0.q)=0 v(xslice.xcol1_r0.qb)={vdd}
-+ v(xslice.xcol0_r1.q)=0 v(xslice.xcol0_r1.qb)={vdd}
-+ v(xslice.xcol1_r1.q)={vdd} v(xslice.xcol1_r1.qb)=0
-+ v(xslice.xcol0_r2.q)=0 v(xslice.xcol0_r2.qb)={vdd}
-+ v(xslice.xcol1_r2.q)={vdd} v(xslice.xcol1_r2.qb)=0
-+ v(xslice.xcol0_r3.q)=0 v(xslice.xcol0_r3.qb)={vdd}
-+ v(xslice.xcol1_r3.q)={vdd} v(xslice.xcol1_r3.qb)=0
-+ v(xslice.xcol0_r4.q)=0 v(xslice.xcol0_r4.qb)={vdd}
-+ v(xslice.xcol1_r4.q)={vdd} v(xslice.xcol1_r4.qb)=0
-+ v(xslice.xcol0_r5.q)=0 v(xslice.xcol0_r5.qb)={vdd}
-+ v(xslice.xcol1_r5.q)={vdd} v(xslice.xcol1_r5.qb)=0
-+ v(xslice.xcol0_r6.q)=0 v(xslice.xcol0_r6.qb)={vdd}
-+ v(xslice.xcol1_r6.q)={vdd} v(xslice.xcol1_r6.qb)=0
-+ v(xslice.xcol0_r7.q)=0 v(xslice.xcol0_r7.qb)={vdd}
-+ v(xslice.xcol1_r7.q)={vdd} v(xslice.xcol1_r7.qb)=0
-+ v(xslice.xcol0_r8.q)=0 v(xslice.xcol0_r8.qb)={vdd}
-+ v(xslice.xcol1_r8.q)={vdd} v(xslice.xcol1_r8.qb)=0
-+ v(xslice.xcol0_r9.q)=0 v(xslice.xcol0_r9.qb)={vdd}
-+ v(xslice.xcol1_r9.q)={vdd} v(xslice.xcol1_r9.qb)=0
-+ v(xslice.xcol0_r10.q)=0 v(xslice.xcol0_r10.qb)={vdd}
-+ v(xslice.xcol1_r10.q)={vdd} v(xslice.xcol1_r10.qb)=0
-+ v(xslice.xcol0_r11.q)=0 v(xslice.xcol0_r11.qb)={vdd}
-+ v(xslice.xcol1_r11.q)={vdd} v(xslice.xcol1_r11.qb)=0
-+ v(xslice.xcol0_r12.q)=0 v(xslice.xcol0_r12.qb)={vdd}
-+ v(xslice.xcol1_r12.q)={vdd} v(xslice.xcol1_r12.qb)=0
-+ v(xslice.xcol0_r13.q)=0 v(xslice.xcol0_r13.qb)={vdd}
-+ v(xslice.xcol1_r13.q)={vdd} v(xslice.xcol1_r13.qb)=0
-+ v(xslice.xcol0_r14.q)=0 v(xslice.xcol0_r14.qb)={vdd}
-+ v(xslice.xcol1_r14.q)={vdd} v(xslice.xcol1_r14.qb)=0
-+ v(xslice.xcol0_r15.q)=0 v(xslice.xcol0_r15.qb)={vdd}
-+ v(xslice.xcol1_r15.q)={vdd} v(xslice.xcol1_r15.qb)=0
+* Load each wordline with the other seven slices, 15 fF each as measured
+COTHERWL0 wl0 0 106f
+COTHERWL1 wl1 0 106f
+COTHERWL2 wl2 0 106f
+COTHERWL3 wl3 0 106f
+COTHERWL4 wl4 0 106f
+COTHERWL5 wl5 0 106f
+COTHERWL6 wl6 0 106f
+COTHERWL7 wl7 0 106f
+COTHERWL8 wl8 0 106f
+COTHERWL9 wl9 0 106f
+COTHERWL10 wl10 0 106f
+COTHERWL11 wl11 0 106f
+COTHERWL12 wl12 0 106f
+COTHERWL13 wl13 0 106f
+COTHERWL14 wl14 0 106f
+COTHERWL15 wl15 0 106f
+
+* Place the slice and load its output with a kit buffer and the output wire
+XSLICE wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n csel0 csel1 csel_n0 csel_n1 wde dq sae vbn tail_on fast fast_n dout sl slb vdd 0 slice
+XLOAD dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_4
+CWDOUT dout 0 20f
+
+* Store 1 in row 0 of column 0 and 0 in the rest of it, so that the first read sees the worst leakage
+* Column 1 holds the inverse, as in the macro pattern
+.ic v(xslice.xcol0_r0.q)={vdd} v(xslice.xcol0_r0.qb)=0 v(xslice.xcol1_r0.q)=0 v(xslice.xcol1_r0.qb)={vdd}
+.ic v(xslice.xcol0_r1.q)=0 v(xslice.xcol0_r1.qb)={vdd} v(xslice.xcol1_r1.q)={vdd} v(xslice.xcol1_r1.qb)=0
+.ic v(xslice.xcol0_r2.q)=0 v(xslice.xcol0_r2.qb)={vdd} v(xslice.xcol1_r2.q)={vdd} v(xslice.xcol1_r2.qb)=0
+.ic v(xslice.xcol0_r3.q)=0 v(xslice.xcol0_r3.qb)={vdd} v(xslice.xcol1_r3.q)={vdd} v(xslice.xcol1_r3.qb)=0
+.ic v(xslice.xcol0_r4.q)=0 v(xslice.xcol0_r4.qb)={vdd} v(xslice.xcol1_r4.q)={vdd} v(xslice.xcol1_r4.qb)=0
+.ic v(xslice.xcol0_r5.q)=0 v(xslice.xcol0_r5.qb)={vdd} v(xslice.xcol1_r5.q)={vdd} v(xslice.xcol1_r5.qb)=0
+.ic v(xslice.xcol0_r6.q)=0 v(xslice.xcol0_r6.qb)={vdd} v(xslice.xcol1_r6.q)={vdd} v(xslice.xcol1_r6.qb)=0
+.ic v(xslice.xcol0_r7.q)=0 v(xslice.xcol0_r7.qb)={vdd} v(xslice.xcol1_r7.q)={vdd} v(xslice.xcol1_r7.qb)=0
+.ic v(xslice.xcol0_r8.q)=0 v(xslice.xcol0_r8.qb)={vdd} v(xslice.xcol1_r8.q)={vdd} v(xslice.xcol1_r8.qb)=0
+.ic v(xslice.xcol0_r9.q)=0 v(xslice.xcol0_r9.qb)={vdd} v(xslice.xcol1_r9.q)={vdd} v(xslice.xcol1_r9.qb)=0
+.ic v(xslice.xcol0_r10.q)=0 v(xslice.xcol0_r10.qb)={vdd} v(xslice.xcol1_r10.q)={vdd} v(xslice.xcol1_r10.qb)=0
+.ic v(xslice.xcol0_r11.q)=0 v(xslice.xcol0_r11.qb)={vdd} v(xslice.xcol1_r11.q)={vdd} v(xslice.xcol1_r11.qb)=0
+.ic v(xslice.xcol0_r12.q)=0 v(xslice.xcol0_r12.qb)={vdd} v(xslice.xcol1_r12.q)={vdd} v(xslice.xcol1_r12.qb)=0
+.ic v(xslice.xcol0_r13.q)=0 v(xslice.xcol0_r13.qb)={vdd} v(xslice.xcol1_r13.q)={vdd} v(xslice.xcol1_r13.qb)=0
+.ic v(xslice.xcol0_r14.q)=0 v(xslice.xcol0_r14.qb)={vdd} v(xslice.xcol1_r14.q)={vdd} v(xslice.xcol1_r14.qb)=0
+.ic v(xslice.xcol0_r15.q)=0 v(xslice.xcol0_r15.qb)={vdd} v(xslice.xcol1_r15.q)={vdd} v(xslice.xcol1_r15.qb)=0
+.ic v(xslice.xsense.xlatch.q)=0 v(xslice.xsense.xlatch.qb)={vdd}
 
 .control
-save v(wl0) v(wl15) v(sae) v(sl) v(slb) v(xslice.bl0) v(xslice.blb0) v(pre_n)
+save v(wl0) v(wl15) v(sae) v(sl) v(slb) v(xslice.bl0) v(xslice.blb0) v(dout)
 let stop = 8 * cycle
-let first = cycle
-let second = 5 * cycle
-let settled = 5 * cycle - 0.1n
 tran 10p $&stop
 let half = $&supply / 2
+let first = $&cycle
+let second = 5 * $&cycle
+
+* Measure the split on the sense lines at SAE of each read
+meas tran sae_one when v(sae)=half rise=1
+meas tran sae_two when v(sae)=half rise=2
 let sense_one = v(sl) - v(slb)
 let sense_zero = v(slb) - v(sl)
+meas tran split_one find sense_one at=sae_one
+meas tran split_two find sense_zero at=sae_two
+
+* Measure the time from the wordline to 100 mV of bitline split
 let bit_one = v(xslice.bl0) - v(xslice.blb0)
 let bit_zero = v(xslice.blb0) - v(xslice.bl0)
+meas tran wl_one when v(wl0)=half rise=1
+meas tran wl_two when v(wl15)=half rise=1
+meas tran bl_one when bit_one=0.1 rise=1 from=$&first
+meas tran bl_two when bit_zero=0.1 rise=1 from=$&second
 
-* Measure the split at SAE of each read
-meas tran tsae1 when v(sae)=half rise=1
-meas tran tsae2 when v(sae)=half rise=2
-meas tran split1 find sense_one at=tsae1
-meas tran split2 find sense_zero at=tsae2
-
-* Measure the time to 100 mV of bitline split
-meas tran twl1 when v(wl0)=half rise=1
-meas tran twl2 when v(wl15)=half rise=1
-meas tran tbl1 when bit_one=0.1 rise=1 from=$&first
-meas tran tbl2 when bit_zero=0.1 rise=1 from=$&second
-
-* Measure the wordline edges, 10 to 90 percent
-let low_edge = 0.1 * $&supply
-let high_edge = 0.9 * $&supply
-meas tran wl_r10 when v(wl0)=low_edge rise=1
-meas tran wl_r90 when v(wl0)=high_edge rise=1
-meas tran wl_f90 when v(wl0)=high_edge fall=1
-meas tran wl_f10 when v(wl0)=low_edge fall=1
-meas tran sl_top max v(sl) from=$&first
-meas tran slb_bottom min v(slb) from=$&first
-
-* Check the bitlines recovered at the end of the second precharge
+* Check the precharge at the end of cycle 4
+let settled = 5 * $&cycle - 0.05n
 meas tran bl_end find v(xslice.bl0) at=$&settled
 meas tran blb_end find v(xslice.blb0) at=$&settled
 
-let split_mv = 1000 * min(split1, split2)
-let t100_ns = 1e9 * max(tbl1 - twl1, tbl2 - twl2)
-let recovery_mv = 1000 * ($&supply - min(bl_end, blb_end))
+* Check both words at the end of cycle 3
+let sample_one = 4 * $&cycle - 0.05n
+let sample_two = 8 * $&cycle - 0.05n
+meas tran dout_one find v(dout) at=$&sample_one
+meas tran dout_two find v(dout) at=$&sample_two
+
+let split_mv = 1000 * min(split_one, split_two)
+let t100_ns = 1e9 * max(bl_one - wl_one, bl_two - wl_two)
+let precharge_mv = 1000 * ($&supply - min(bl_end, blb_end))
+let read_ok = (dout_one gt half) * (dout_two lt half)
 echo "split_mv = $&split_mv"
 echo "t100_ns = $&t100_ns"
-echo "recovery_mv = $&recovery_mv"
-let wl_rise_ns = 1e9 * (wl_r90 - wl_r10)
-let wl_fall_ns = 1e9 * (wl_f10 - wl_f90)
-echo "wl_rise_ns = $&wl_rise_ns"
-echo "wl_fall_ns = $&wl_fall_ns"
+echo "precharge_mv = $&precharge_mv"
+echo "read_ok = $&read_ok"
 .endc
 .end

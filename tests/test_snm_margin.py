@@ -47,13 +47,53 @@ def test_step_lobes_known_answer():
     assert lobe_q1 == pytest.approx(0.9, abs=2e-3)
 
 
+def logistic(sweep, threshold, width):
+    return SUPPLY / (1 + np.exp((sweep - threshold) / width))
+
+
+def corner_search(sweep, f_upper, f_left):
+    """Side of the largest square in the upper left lobe, found in the plane itself.
+
+    The square's lower left corner sits on Q = f_left(QB) and its upper right
+    corner may not pass QB = f_upper(Q); bisect the side from each corner.
+    """
+    best = 0.0
+    for corner in np.linspace(0.0, SUPPLY, 1801):
+        left = np.interp(corner, sweep, f_left)
+        low, high = 0.0, SUPPLY
+        for _ in range(40):
+            side = 0.5 * (low + high)
+            if corner + side <= np.interp(left + side, sweep, f_upper):
+                low = side
+            else:
+                high = side
+        best = max(best, low)
+    return best
+
+
 def test_smooth_curves_symmetric():
     print("checking that a symmetric butterfly gives equal lobes")
     sweep = np.linspace(0.0, SUPPLY, 901)
-    out = SUPPLY / (1 + np.exp((sweep - 0.8) / 0.05))
+    out = logistic(sweep, 0.8, 0.05)
     lobe_q0, lobe_q1 = snm_margin.lobes(sweep, out, out)
     assert lobe_q0 == pytest.approx(lobe_q1, abs=1e-6)
-    assert 0.5 < lobe_q0 < 0.8
+    assert lobe_q0 == pytest.approx(corner_search(sweep, out, out), abs=2e-3)
+
+
+def test_smooth_curves_against_corner_search():
+    print("checking an unequal smooth butterfly against a search of squares")
+    sweep = np.linspace(0.0, SUPPLY, 901)
+    out_right = logistic(sweep, 0.95, 0.06)
+    out_left = logistic(sweep, 0.7, 0.04)
+    lobe_q0, lobe_q1 = snm_margin.lobes(sweep, out_left, out_right)
+
+    # The lower right lobe is the upper left one with Q and QB swapped
+    expected_q0 = corner_search(sweep, out_right, out_left)
+    expected_q1 = corner_search(sweep, out_left, out_right)
+    print(f"lobes {lobe_q0:.4f} and {lobe_q1:.4f} V, search {expected_q0:.4f} and {expected_q1:.4f} V")
+    assert expected_q1 < expected_q0 - 0.1
+    assert lobe_q0 == pytest.approx(expected_q0, abs=2e-3)
+    assert lobe_q1 == pytest.approx(expected_q1, abs=2e-3)
 
 
 @pytest.mark.parametrize(
@@ -88,7 +128,17 @@ def test_simulator_output():
     sweep, out_left, out_right = snm_margin.read_butterfly(CASES / "butterfly_tt.txt")
     lobe_q0, lobe_q1 = snm_margin.lobes(sweep, out_left, out_right)
     assert lobe_q0 == pytest.approx(lobe_q1, abs=1e-3)
-    assert 0.2 < lobe_q0 < 0.6
+    assert lobe_q0 == pytest.approx(corner_search(sweep, out_right, out_left), abs=2e-3)
+
+
+def test_sweep_stopped_short_fails(tmp_path):
+    print("checking that a butterfly cut off at 1.2 V fails")
+    sweep, out_left, out_right = step_butterfly(0.6, 0.9)
+    kept = sweep <= 1.2
+    write_butterfly(tmp_path / "butterfly.txt", sweep[kept], out_left[kept], out_right[kept])
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "snm_mv" not in result.stdout
 
 
 def test_missing_file_fails(tmp_path):
@@ -107,8 +157,9 @@ def test_missing_file_fails(tmp_path):
         " v-sweep v(outl) v(outr)\n" + "".join(f" {k / 100} 1.8 x\n" for k in range(100)),
         " v-sweep v(outl) v(outr)\n" + "".join(f" {(k % 50) / 100} 1.8 1.8\n" for k in range(100)),
         " v-sweep v(outl) v(outr)\n" + "".join(f" {k / 100} nan 1.8\n" for k in range(100)),
+        " v-sweep v(outl) v(outr)\n" + "".join(f" {k / 100} 1.8 1.8\n" for k in range(181)) + "Note: simulation interrupted\n",
     ],
-    ids=["empty", "short", "two_columns", "garbled", "not_increasing", "not_finite"],
+    ids=["empty", "short", "two_columns", "garbled", "not_increasing", "not_finite", "garbled_tail"],
 )
 def test_bad_file_fails(tmp_path, text):
     print("checking that a bad file fails")
