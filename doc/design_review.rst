@@ -89,7 +89,7 @@ Cases of the second reading
      - Test or run
    * - C1
      - A write presented with a MODE change while READY is 1 can be dropped, or run in a mode the user did not expect.
-     - The access sampled with a MODE change is carried out in the old mode. READY is low during it, so the following access is the idle one in which the new mode is taken.
+     - The access sampled with a MODE change is carried out in the old mode. READY then falls for one idle access, in which the new mode takes effect.
      - Bench sequence (row review_mode_write). The logic bench around the model is not yet built.
    * - C2
      - A MODE change during wake-up lets READY rise before VBN has settled.
