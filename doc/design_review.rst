@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked by hand, with its fix and the test or run that covers it. A second reading of the plan gave the cases C1 to C4. "Not yet" means that no test covers the finding so far, and the finding is listed on the pending list of the sign-off.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked by hand, with its fix and the test or run that covers it. A second reading of the plan gave the cases C1 to C4. A part marked "not yet" has no test so far and stands on the pending list of the sign-off.
 
 Findings
 --------
@@ -24,7 +24,7 @@ Findings
      - serious
      - Read SNM at sf, worst of 32 samples, falls near the limit with minimum access devices because of the kit's mismatch factor.
      - Access devices 0.42/0.25 and pull-down devices 1.0/0.15. The read corner sf sits at 85 C.
-     - Bench snm (row read_snm) with 32 samples at every corner. The 300-sample run at sf and fs is not yet recorded.
+     - Bench snm (row read_snm) with 32 samples at every corner. The 300-sample run at sf and fs is recorded by make snm-300 in doc/records/snm_300.md.
    * - R3
      - serious
      - The offset budget with the bare mismatch constant reads about half the kit's figure, so sense offset at tt misses 5 mV.
@@ -34,7 +34,7 @@ Findings
      - serious
      - The gain falls at ss and fs, so the latch's share of the offset rises there.
      - The sizer evaluates both modes at every corner and rejects a pair that leaves saturation at ff, 1.98 V, 85 C.
-     - The sizer's tables in doc/ for both modes. Offset at ss and fs in both modes outside CI is not yet recorded.
+     - The sizer's tables in doc/ for both modes. A recorded offset run at ss and fs in both modes outside CI is not yet made.
    * - R5
      - serious
      - Whole-macro transients may run 10 to 25 minutes each, and 13 of them gate sign-off.
@@ -69,7 +69,7 @@ Findings
      - moderate
      - Standby at ff, 85 C may exceed 1 uA with the periphery.
      - Measure one cell and one slice before sizes freeze.
-     - Bench cell_leakage and bench standby.
+     - Bench leakage at ff and bench standby (row standby_leakage). The first standby run gave 1.56 uA, and the fix is in the design notes.
    * - R12
      - moderate
      - A LUT without V_SB makes the headroom check optimistic by 0.16 to 0.25 V.
