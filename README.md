@@ -1,0 +1,172 @@
+# Nagmira
+
+Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor readout chip. It holds 32 words of 8 bits in a 16 by 16 array of logic-rule 6T cells with a 2:1 column mux, on the kit's 1.8 V devices (nfet_01v8 and pfet_01v8). Each bit has one sense amplifier, a static resistively loaded NMOS preamplifier sized by gm/ID ahead of a StrongARM latch, so the preamplifier's gain divides the latch's offset. A mode pin selects fast mode (50 MHz access, 200 MHz clock) or low-power mode (12.5 MHz access, 50 MHz clock, a quarter of the tail current). One geometry serves both tail currents. EN gates the bias and the tails for standby.
+
+```
+ CLK RST_N EN MODE WE ADDR[4:0] DIN[7:0]
+   |
++--v------------------------+
+| sequencer (sky130_fd_sc_hd) |--> READY
++--+------------------------+
+   | PRE_N WLE WDE SAE TAIL_ON FAST FAST_N ROW[3:0] CSEL[1:0] CSEL_N[1:0] DQ[7:0]
+   v  kit buffers
++-------------+   +------------------------------------------------------+
+| row decoder |-->| 8 bit slices, WL[15:0] across all                      |
++-------------+   |  2 columns of 16 cells, precharge and equalizer        |
++-------------+   |  2:1 transmission-gate mux onto SL and SLB             |
+| bias (VBN)  |-->|  sense amplifier: preamp (4 tail legs, switched loads) |--> DOUT[7:0]
++-------------+   |  StrongARM latch, NAND SR latch, DOUT driver           |
+                  |  write driver on SL and SLB                            |
+                  +------------------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated junction areas and wire loads, simulated by `signoff` with the kit's models. No block is drawn yet. 
+
+The values below come from one run of `signoff run signoff/nagmira.toml` on 8 cores, which took 25 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+
+| Row | Limit | Value | Where | Netlist | Command |
+|---|---|---|---|---|---|
+| function_tt | at least 64 bits | 64 | tt, both modes | schematic | `signoff sim signoff/nagmira.toml macro --corner tt` |
+| function | at least 64 bits | 64 | every corner, both modes | schematic | `signoff sim signoff/nagmira.toml macro` |
+| bitline_split | at least 100 mV | 1614 | sf, fast mode | schematic | `signoff sim signoff/nagmira.toml split` |
+| sense_delay_fast | at most 1.2 ns | 0.785 | ss | schematic | `signoff sim signoff/nagmira.toml sense --at mode=1` |
+| sense_delay_low | at most 4 ns | 0.812 | ss | schematic | `signoff sim signoff/nagmira.toml sense --at mode=0` |
+| sense_offset_fast | sigma at most 5 mV | 3.14 | tt, 32 samples | schematic | `signoff sim signoff/nagmira.toml offset --at mode=1` |
+| sense_offset_low | sigma at most 5 mV | 2.79 | tt, 32 samples | schematic | `signoff sim signoff/nagmira.toml offset --at mode=0` |
+| read_snm | at least 100 mV | 307.7 | sf, worst of 32 samples | schematic | `signoff sim signoff/nagmira.toml snm` |
+| supply_current_fast | at most 1000 uA | 611.4 | tt | schematic | `signoff sim signoff/nagmira.toml power --at mode=1` |
+| supply_current_low (stretch) | at most 300 uA | 160.3 | tt | schematic | `signoff sim signoff/nagmira.toml power --at mode=0` |
+| standby_leakage (stretch) | at most 1 uA | 0.113 | ff | schematic | `signoff sim signoff/nagmira.toml standby` |
+| model_split | at most 15 % | not measured | | model not built | |
+| logic_bench | 0 failed checks | not measured | | model not built | |
+| logic_reset | 0 unknown outputs | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml logic` |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | not measured | | flow not built | |
+| bias_settling (own) | at most 200 ns | 45.4 | sf, low-power mode | schematic | `signoff sim signoff/nagmira.toml bias` |
+| write_margin (own) | at least 20 % of VDD | 21.6 | fs, worst of 32 samples | schematic | `signoff sim signoff/nagmira.toml write` |
+| offset_repeat (own) | at most 0.1 mV | 0 | tt, 4 samples | schematic | `signoff sim signoff/nagmira.toml offset --at mode=1` |
+| review_mode_write, review_wake_mode, review_first_edge, review_ready_edge, access_timing (own) | 0 failures | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml sequence` |
+
+The bias_settling value comes from `signoff sim signoff/nagmira.toml bias`, run after the whole run, because the bench then lacked the mode parameter that the row now sets. The 300-sample read SNM at sf and fs is in doc/records/snm_300.md (`make snm-300`). Its worst sample is 306.4 mV at sf, where the mean is 351.5 mV and the sigma 12.3 mV.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
+| CLK | input | Four times the access rate. It may stop in standby |
+| RST_N | input | Asynchronous reset of the sequencer, active low |
+| EN | input | 1 runs the macro. 0 is standby with the bias and tails off, wordlines low and bitlines precharged |
+| MODE | input | 1 is fast mode, 0 is low-power mode |
+| WE | input | 1 writes, 0 reads |
+| ADDR[4:0] | input | ADDR[4:1] selects the row and ADDR[0] the column half |
+| DIN[7:0] | input | Write data |
+| READY | output | 1 when the access that starts at the next access boundary will be carried out |
+| DOUT[7:0] | output | Read data, valid from SAE plus the sense delay until the next read's SAE |
+
+## Timing
+
+An access takes four clock cycles. The first rising clock edge after RST_N is released starts cycle 0, and every fourth edge after it starts the next access. EN, MODE, WE, ADDR and DIN are sampled on the edge that starts cycle 0, so you should change them on the falling edge in the middle of cycle 3. READY changes only on edges that start cycle 0. An access presented while READY is 0 is ignored, and you must present it again.
+
+| Cycle | PRE_N | WLE | WDE (write) | SAE (read) | What happens |
+|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | Bitlines and sense lines precharge. The decoder settles and the latch resets |
+| 1 | 1 | 1 | 1 | 0 | The selected wordline is high. A read develops the split, a write drives the sense lines through the mux |
+| 2 | 1 | 0 | 0 | 0, then 1 on the falling edge | The latch senses the frozen split |
+| 3 | 1 | 0 | 0 | 1 | The latch and the SR latch hold DOUT. Sample DOUT at the end of this cycle |
+
+After EN rises, READY stays low for the wake-up while the bias line settles. The wake-up is 80 clocks in fast mode and 20 in low-power mode, 400 ns in both. VBN settles within 2 mV in at most 45.4 ns at any corner (`signoff sim signoff/nagmira.toml bias`), so the wake-up leaves a wide margin. A MODE change during the wake-up restarts the full count with the new mode's length.
+
+A MODE change is taken at an access boundary. The access sampled together with the change is carried out in the old mode, and READY then falls for one idle access in which the new mode takes effect.
+
+## Using the project
+
+You need the tools below on PATH and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with XSPICE and d_cosim | every bench |
+| Icarus Verilog (iverilog, vvp) | the sequencer in d_cosim and the logic tests |
+| Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd |
+| Python 3 with NumPy and pytest | the sizer, the deck generator and the tests |
+| signoff | the project's sign-off |
+
+`signoff` judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the run prints.
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make sim` | Runs the macro pattern on transistors with the sequencer in d_cosim. Defaults are MODE=fast and CORNER=tt. For example, `make sim MODE=low CORNER=ss VDD=1.62 TEMP=-40` |
+| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer and its netlist from source, runs the tests, then `signoff run signoff/nagmira.toml` |
+
+An unknown MODE or CORNER stops `make sim` with an error that lists the valid names. The other targets are `make lut` (gm/ID tables at every corner into build/lut), `make size MODE=fast` or `MODE=low` (sizes the preamp into build/size and prints the sizer's table), `make size-commit` (rewrites ip/preamp.spice and the tables in doc/), `make rtl`, `make synth` and `make logic`.
+
+Three targets run sweeps that are too long for CI and write their results into doc/records/. `make snm-300` runs 300 SNM samples at sf and fs, `make offset-300` runs 300 offset samples in both modes at tt, and `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges. The crossing run met every row it holds (doc/records/crossings.md). The 300-sample offset record is not made yet.
+
+## Design
+
+The macro is the analog part in ip/ and the sequencer in rtl/. Each analog block is one hand-written SPICE subcircuit with the reason for each size beside the device, except the preamplifier, which the sizer writes.
+
+| Block | File | Contents |
+|---|---|---|
+| bitcell | ip/bitcell.spice | 6T cell, access 0.42/0.25 and pull-down 1.0/0.15 for read stability under the kit's mismatch |
+| precharge | ip/precharge.spice | Two PMOS precharge devices and a PMOS equalizer |
+| column_mux | ip/column_mux.spice | Two transmission gates per line pair |
+| write_driver | ip/write_driver.spice | NMOS pull-downs on SL or SLB, gated by WDE and the registered data |
+| preamp | ip/preamp.spice | NMOS pair, four poly load segments per side, four tail legs with series mode switches (generated) |
+| latch | ip/latch.spice | StrongARM latch, NAND SR latch and DOUT driver |
+| sense_amp | ip/sense_amp.spice | Sense-line precharge, preamp and latch |
+| slice | ip/slice.spice | Two columns, precharge, mux, sense amplifier and write driver |
+| row_decoder | ip/row_decoder.spice | Two 2-to-4 NAND predecoders and a NAND3 with WLE and a driver per row |
+| bias | ip/bias.spice | Poly reference into a switched diode, the tail gate line VBN |
+| nagmira | ip/nagmira.spice | Eight slices, decoder, bias and the buffers of the sequencer's outputs |
+| sequencer | rtl/sequencer.sv | Input registers, phase count, wake-up count, mode register, READY |
+
+VBN is one static line. Every tail leg and the reference diode has an identical series switch, and a mode change only opens or closes switches, so it never disturbs VBN. In fast mode a PMOS switch shorts three of the four load segments, so the load drop and the latch's input common mode are the same in both modes.
+
+The sizer (sizer/) reads gm/ID tables of both devices at every corner over V_GS, V_DS, V_SB, L and W, and gives each preamp device a role. The pair's gm/ID comes from the gain target and its area from the offset budget through the kit's full mismatch expression. Tail legs and the reference diode sit at gm/ID 10 with L of 1 um. The headroom of the tails at ss, 1.62 V, -40 C and of the pair at ff, 1.98 V, 85 C are checked in both modes at every corner, and the sizer exits non-zero when a margin fails. Its tables for both modes are doc/sizer_fast.txt and doc/sizer_low.txt, made by `make size-commit`.
+
+The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. Design failures with their causes and fixes are in doc/design_notes.md.
+
+## Benches
+
+The benches are plain ngspice decks in benches/. The macro, power and standby decks are written by `python3 benches/make_decks.py write` and checked by its `check` subcommand. Signals and clocks reach the circuit through 200 ohm and 5 fF with 100 ps edges, and every sequencer output enters the analog part through a kit buffer. Every storage node and SR latch starts from an initial condition, and the current benches print nothing while any cell sits between 0.2 and 0.8 VDD.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| macro | nagmira with the sequencer in d_cosim | bits_ok, ready_errors, mode_change_errors |
+| power | nagmira with the synthesised sequencer at transistor level, reads and writes alternating | idd_ua, undecided_cells, min_cell_split_mv |
+| standby | as power, EN low and the clock stopped | idd_ua |
+| split | one slice, wordline and controls from kit buffers | split_mv, t100_ns |
+| sense | one slice with both columns off, 20 mV of either sign on SL and SLB | delay_ns |
+| offset | as sense, bisection of the input by `alter` on the source, run twice on one sample | offset_mv, repeat_mv |
+| snm | one cell, both lobes of the read butterfly | snm_mv |
+| bias | bias block with the VBN load of eight slices | settle_ns |
+| write | one slice writing through the mux at a slow ramp | margin_pct |
+| leakage | one cell and one slice in standby | cell_na, slice_na |
+| logic, sequence | the sequencer's RTL and its netlist in Icarus | unknown_outputs, sequencing failures |
+
+### Run time
+
+The table gives the wall time of one run of each bench at ss on this 8-core machine, with other runs sharing it. The macro times come from the whole `signoff run signoff/nagmira.toml`, read from the times of its run folders. The others come from `signoff sim signoff/nagmira.toml BENCH --corner ss`, with `--samples 2` for offset and write and `--at mode=0` or `--at mode=1` where the bench has a mode. The logic benches run in Icarus and have no corner.
+
+| Bench | Fast mode | Low-power mode | Runs in CI |
+|---|---|---|---|
+| macro | 7 min 42 s | 6 min 55 s | 10, every corner in both modes |
+| power | 10 min 48 s | 9 min 34 s | 2, at tt |
+| standby | 1 min 53 s | | 1, at ff |
+| split | 25 s | | 5 |
+| sense | 12 s | 11 s | 10 |
+| offset | 54 to 64 s a sample | | 68 samples at tt |
+| snm | about 1 s a sample | | 160 samples |
+| bias | under 2 s | under 2 s | 10 |
+| write | 46 to 52 s a sample | | 32 samples at fs |
+| logic, sequence | about 1 s | | 1 each |
+
+The power bench in fast mode is the only run over 10 minutes. It simulates the synthesised sequencer at transistor level at 200 MHz through the whole 400 ns wake-up, which takes 60% of its simulated time. The whole sign-off ran in 25 minutes of wall time and 2.6 hours of CPU time.
+
+## Open items
+
+The list in signoff/pending holds every row that is not met yet and every part of the specification that is not built yet. The main ones are the drawn slice, the real-number model with its bench, the sequencer's OpenROAD flow, the datasheet and the planted faults.
