@@ -336,19 +336,14 @@ def current_lines(start_name, stop_name, figure):
             "end"]
 
 
-def power_deck():
-    """Return the text of the power bench."""
-    fast = Schedule(True, power_pattern(True))
-    low = Schedule(False, power_pattern(False))
-    lines = header("Nagmira supply current, reads and writes alternating", stop_by_mode(fast, low),
-                   ["build/synth/sequencer.spice"])
-    start = {s: s.boundaries[len(s.accesses) - 8] for s in (fast, low)}
-    stop = {s: s.boundaries[len(s.accesses)] for s in (fast, low)}
-    lines += [f".csparam average_start = {{mode > 0.5 ? {start[fast]:.6g} : {start[low]:.6g}}}",
-              f".csparam average_stop = {{mode > 0.5 ? {stop[fast]:.6g} : {stop[low]:.6g}}}",
-              "",
-              "* Drive the clock and the inputs"]
-    lines += stacked_sources(fast, low)
+def current_deck(title, stop, window, schedules, tran, extra=()):
+    """Return a deck that averages the supply current with the sequencer at transistor level."""
+    lines = header(title, stop, ["build/synth/sequencer.spice"])
+    lines += [f".csparam average_start = {window[0]}",
+              f".csparam average_stop = {window[1]}"]
+    lines += list(extra)
+    lines += ["", "* Drive the clock and the inputs"]
+    lines += stacked_sources(*schedules)
     lines += ["", "* Sequencer at transistor level"]
     lines += sequencer_lines()
     lines += ["", "* Macro"]
@@ -359,11 +354,23 @@ def power_deck():
               ".control",
               "save i(vdd)"]
     lines += [f"save v({cell}.q) v({cell}.qb)" for cell in cell_names("xmacro")]
-    lines += ["tran $&tstep $&tstop"]
+    lines += [tran]
     lines += cell_check_lines("xmacro", "average_start")
     lines += current_lines("average_start", "average_stop", "idd_ua")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def power_deck():
+    """Return the text of the power bench, averaging over the last eight accesses."""
+    fast = Schedule(True, power_pattern(True))
+    low = Schedule(False, power_pattern(False))
+    start = {s: s.boundaries[len(s.accesses) - 8] for s in (fast, low)}
+    stop = {s: s.boundaries[len(s.accesses)] for s in (fast, low)}
+    window = (f"{{mode > 0.5 ? {start[fast]:.6g} : {start[low]:.6g}}}",
+              f"{{mode > 0.5 ? {stop[fast]:.6g} : {stop[low]:.6g}}}")
+    return current_deck("Nagmira supply current, reads and writes alternating", stop_by_mode(fast, low),
+                        window, (fast, low), "tran $&tstep $&tstop")
 
 
 def standby_deck():
@@ -373,29 +380,9 @@ def standby_deck():
     the reset and stops low after two accesses.
     """
     fast = Schedule(True, standby_pattern(True), clock_stops_after=2)
-    lines = header("Nagmira standby current, EN low and the clock stopped", f"{STANDBY_STOP:.6g}",
-                   ["build/synth/sequencer.spice"])
-    lines += [f".csparam average_start = {STANDBY_STOP / 2:.6g}",
-              f".csparam average_stop = {STANDBY_STOP:.6g}",
-              ".param mode = 1",
-              "",
-              "* Drive the clock and the inputs"]
-    lines += stacked_sources(fast, fast)
-    lines += ["", "* Sequencer at transistor level"]
-    lines += sequencer_lines()
-    lines += ["", "* Macro"]
-    lines += macro_lines()
-    lines += ["", "* Store 0 in every cell and output latch"]
-    lines += initial_conditions("xmacro")
-    lines += ["",
-              ".control",
-              "save i(vdd)"]
-    lines += [f"save v({cell}.q) v({cell}.qb)" for cell in cell_names("xmacro")]
-    lines += ["tran 1n $&tstop"]
-    lines += cell_check_lines("xmacro", "average_start")
-    lines += current_lines("average_start", "average_stop", "idd_ua")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    window = (f"{STANDBY_STOP / 2:.6g}", f"{STANDBY_STOP:.6g}")
+    return current_deck("Nagmira standby current, EN low and the clock stopped", f"{STANDBY_STOP:.6g}",
+                        window, (fast, fast), "tran 1n $&tstop", [".param mode = 1"])
 
 
 def read_table(path):
