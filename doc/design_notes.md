@@ -24,4 +24,4 @@ The first 32-sample offset run at tt in fast mode gave a sigma of 4.93 mV. In ea
 
 ## Standby current over the stretch row at ff
 
-The standby bench at ff, 1.98 V, 85 C gave 1.56 uA against the specification's 1 uA (`signoff sim signoff/nagmira.toml standby --corner ff`). The leakage bench (`signoff sim signoff/nagmira.toml leakage --corner ff`) put 170 nA of each slice's 180 nA in off PMOS devices at L 0.15 in the SR latch and the DOUT driver, and another 94 nA in the bias block's reference switch. A DC operating point of one off pfet_01v8 of 0.84 um at ff, 1.98 V and 85 C, run by hand outside the benches, gave 37 nA at L 0.15 and 3.5 pA at L 0.25. These devices now have L 0.25, the SR latch's pull-ups gated by the StrongARM outputs are twice as wide to keep their edge, and the reference switch is 4/0.25. The slice then leaks 10.5 nA (`signoff sim signoff/nagmira.toml leakage --corner ff`) and the macro 0.113 uA (`signoff sim signoff/nagmira.toml standby --corner ff`). The sense delay at ss in fast mode rose from 0.61 ns to 0.79 ns (`signoff sim signoff/nagmira.toml sense --corner ss --at mode=1`), within the 1.2 ns limit.
+The standby bench at ff, 1.98 V, 85 C gave 1.56 uA against the specification's 1 uA (`signoff sim signoff/nagmira.toml standby --corner ff`). The leakage bench (`signoff sim signoff/nagmira.toml leakage --corner ff`) put 170 nA of each slice's 180 nA in off PMOS devices at L 0.15 in the SR latch and the DOUT driver, and another 94 nA in the bias block's reference switch. A DC operating point of one off pfet_01v8 of 0.84 um at ff, 1.98 V and 85 C, simulated in a separate deck outside the benches, gave 37 nA at L 0.15 and 3.5 pA at L 0.25. These devices now have L 0.25, the SR latch's pull-ups gated by the StrongARM outputs are twice as wide to keep their edge, and the reference switch is 4/0.25. The slice then leaks 10.5 nA (`signoff sim signoff/nagmira.toml leakage --corner ff`) and the macro 0.113 uA (`signoff sim signoff/nagmira.toml standby --corner ff`). The sense delay at ss in fast mode rose from 0.61 ns to 0.79 ns (`signoff sim signoff/nagmira.toml sense --corner ss --at mode=1`), within the 1.2 ns limit.
