@@ -24,7 +24,7 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 Every figure below comes from the schematic with estimated junction areas and wire loads, simulated by `signoff` with the kit's models. No block is drawn yet. 
 
-The values below come from one run of `signoff run signoff/nagmira.toml` on 8 cores, which took 25 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+The values below come from one run of `signoff run signoff/nagmira.toml` on 8 cores, which took 26 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
 | Row | Limit | Value | Where | Netlist | Command |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The values below come from one run of `signoff run signoff/nagmira.toml` on 8 co
 | offset_repeat (own) | at most 0.1 mV | 0 | tt, 4 samples | schematic | `signoff sim signoff/nagmira.toml offset --at mode=1` |
 | review_mode_write, review_wake_mode, review_first_edge, review_ready_edge, access_timing (own) | 0 failures | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml sequence` |
 
-The bias_settling value comes from `signoff sim signoff/nagmira.toml bias`, run after the whole run, because the bench then lacked the mode parameter that the row now sets. The 300-sample read SNM at sf and fs is in doc/records/snm_300.md (`make snm-300`). Its worst sample is 306.4 mV at sf, where the mean is 351.5 mV and the sigma 12.3 mV.
+The 300-sample read SNM at sf and fs is in doc/records/snm_300.md (`make snm-300`). Its worst sample is 306.4 mV at sf, where the mean is 351.5 mV and the sigma 12.3 mV.
 
 ## Ports
 
@@ -165,7 +165,7 @@ The table gives the wall time of one run of each bench at ss on this 8-core mach
 | write | 46 to 52 s a sample | | 32 samples at fs |
 | logic, sequence | about 1 s | | 1 each |
 
-The power bench in fast mode is the only run over 10 minutes. It simulates the synthesised sequencer at transistor level at 200 MHz through the whole 400 ns wake-up, which takes 60% of its simulated time. The whole sign-off ran in 25 minutes of wall time and 2.6 hours of CPU time.
+The power bench in fast mode is the only run over 10 minutes. It simulates the synthesised sequencer at transistor level at 200 MHz through the whole 400 ns wake-up, which takes 60% of its simulated time. The whole of `.ci/run` on a clean clone, with the tables, the sizer and the tests built first, took 30 minutes of wall time and 2.9 hours of CPU time.
 
 ## Open items
 
