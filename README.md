@@ -5,9 +5,9 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 ```
  CLK RST_N EN MODE WE ADDR[4:0] DIN[7:0]
    |
-+--v------------------------+
++--v--------------------------+
 | sequencer (sky130_fd_sc_hd) |--> READY
-+--+------------------------+
++--+--------------------------+
    | PRE_N WLE WDE SAE TAIL_ON FAST FAST_N ROW[3:0] CSEL[1:0] CSEL_N[1:0] DQ[7:0]
    v  kit buffers
 +-------------+   +------------------------------------------------------+
@@ -22,9 +22,7 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 ## Results
 
-Every figure below comes from the schematic with estimated junction areas and wire loads, simulated by `signoff` with the kit's models. No block is drawn yet. 
-
-The values below come from one run of `signoff run signoff/nagmira.toml` on 8 cores, which took 26 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+Every figure below comes from the schematic with estimated junction areas and wire loads, simulated by `signoff` with the kit's models, because no block is drawn yet. The values come from one run of `signoff run signoff/nagmira.toml` on 8 cores, which took 26 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
 | Row | Limit | Value | Where | Netlist | Command |
 |---|---|---|---|---|---|
