@@ -29,7 +29,7 @@ Findings
      - serious
      - The offset budget with the bare mismatch constant reads about half the kit's figure, so sense offset at tt misses 5 mV.
      - The sizer and the latch sizing use the kit's full mismatch expression. The latch inputs have L of at least 0.3 um and an area of at least 0.6 um2.
-     - Test of the sizer's mismatch at 0.42/0.15 (55 mV). Bench offset (rows sense_offset_fast and sense_offset_low). The 300-sample runs are not yet recorded.
+     - Test test_kit_mismatch_known_answer of the sizer (55 mV at 0.42/0.15). Bench offset (rows sense_offset_fast and sense_offset_low). The 300-sample runs of make offset-300 are not yet recorded.
    * - R4
      - serious
      - The gain falls at ss and fs, so the latch's share of the offset rises there.
@@ -74,7 +74,7 @@ Findings
      - moderate
      - A LUT without V_SB makes the headroom check optimistic by 0.16 to 0.25 V.
      - The LUT sweeps V_SB and the sizer uses the pair's real source voltage.
-     - Test of the sizer against a hand-computed operating point at ss, -40 C.
+     - Test test_headroom_case_at_slow_corner_with_body_effect, which holds the sizer's pair source, leg V_DS and pair V_TH at ss, -40 C to an ngspice operating point of the same circuit.
 
 Cases of the second reading
 ---------------------------
