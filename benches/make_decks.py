@@ -1,6 +1,7 @@
 """Nagmira whole-macro deck generator."""
 
 import argparse
+import os
 import pathlib
 import re
 import sys
@@ -494,7 +495,6 @@ def main(argv=None):
     if args.command == "write":
         write_decks(args.out)
         return 0
-    import os
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     mode = os.environ.get("SIGNOFF_MODE")
     vdd = os.environ.get("SIGNOFF_VDD")
