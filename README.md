@@ -22,7 +22,7 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 ## Results
 
-Every figure below comes from the schematic with estimated junction areas and wire loads, simulated by `signoff` with the kit's models, because no block is drawn yet. The values come from the `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores, whose spec checks took 23 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+Every figure below comes from the schematic with estimated junction areas and wire loads, simulated by `signoff` with the kit's models, because no block is drawn yet. The values come from the `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores, whose spec checks took 27 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
 | Row | Limit | Value | Where | Netlist | Command |
 |---|---|---|---|---|---|
@@ -152,18 +152,18 @@ The table gives the wall time of one run of each bench at ss on this 8-core mach
 
 | Bench | Fast mode | Low-power mode | Runs in CI |
 |---|---|---|---|
-| macro | 7 min 11 s | 5 min 49 s | 10, every corner in both modes |
+| macro | 7 min 35 s | 6 min 48 s | 10, every corner in both modes |
 | power | 10 min 48 s | 9 min 34 s | 2, at tt |
 | standby | 1 min 53 s | | 1, at ff |
-| split | 21 s | | 5 |
-| sense | 9 s | 10 s | 10 |
+| split | 24 s | | 5 |
+| sense | 10 s | 10 s | 10 |
 | offset | 54 to 64 s a sample | 66 to 74 s a sample | 68 samples at tt |
-| snm | about 1 s a sample | | 160 samples |
+| snm | under 1 s a sample | | 160 samples |
 | bias | 5 s | 5 s | 10 |
 | write | 46 to 52 s a sample | | 32 samples at fs |
 | logic, sequence | about 1 s | | 1 each |
 
-The power bench in fast mode is the only run over 10 minutes. It simulates the synthesised sequencer at transistor level at 200 MHz through the whole 400 ns wake-up, which takes 60% of its simulated time. The whole of `.ci/run` on a clean clone, with the tables, the sizer and the tests built first, took 26 minutes of wall time and 2.5 hours of CPU time.
+The power bench in fast mode is the only run over 10 minutes. It simulates the synthesised sequencer at transistor level at 200 MHz through the whole 400 ns wake-up, which takes 60% of its simulated time. The whole of `.ci/run` on a clean clone, with the tables, the sizer and the tests built first, took 30 minutes of wall time and 2.9 hours of CPU time.
 
 ## Open items
 
