@@ -101,6 +101,11 @@ let settle_ns = 1e9 * (settled - tail_rise)
 if drift_mv > 0.2
   let settle_ns = 10000
 end
+
+* Report it too when VBN settles under 0.5 V, where no tail leg carries its current (708 to 810 mV over the corners)
+if vbn_final < 0.5
+  let settle_ns = 10000
+end
 let vbn_final_mv = 1000 * vbn_final
 echo "settle_ns = $&settle_ns"
 echo "vbn_final_mv = $&vbn_final_mv"

@@ -6,10 +6,12 @@ import pathlib
 import re
 import sys
 
+import numpy
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-WAKE_FAST = 80
-WAKE_LOW = 20
+WAKE_FAST = 24
+WAKE_LOW = 8
 PERIOD_FAST = 5e-9
 PERIOD_LOW = 20e-9
 ROWS = 16
@@ -31,18 +33,24 @@ DOUTS = [f"dout{i}" for i in range(BITS)]
 class Access:
     """One access as the user presents it at a boundary."""
 
-    def __init__(self, kind, addr=0, data=0, en=1, mode_changed=False):
+    def __init__(self, kind, addr=0, data=0, en=1, mode_changed=False, counted=True):
         self.kind = kind
         self.addr = addr
         self.data = data
         self.en = en
         self.mode_changed = mode_changed
+        self.counted = counted
 
 
 def checkerboard(addr):
     """Return the checkerboard word of an address."""
     row, half = addr >> 1, addr & 1
     return 0x55 if (row + half) % 2 == 0 else 0xAA
+
+
+def stored_word(addr):
+    """Return the word that the initial conditions store at an address, the inverse checkerboard."""
+    return checkerboard(addr) ^ 0xFF
 
 
 def wake_accesses(fast):
@@ -52,17 +60,43 @@ def wake_accesses(fast):
 
 
 def macro_pattern(fast):
-    """Return the function pattern: standby, wake-up, checkerboard, inverse, mode change."""
+    """Return the function pattern: standby, wake-up read, checkerboard, inverse, mode change.
+
+    The reads are ordered so that each expected word is the complement of
+    the one DOUT already holds, so every bit of every read needs a decision.
+    """
     accesses = [Access("idle", en=0), Access("idle", en=0), Access("wake")]
     accesses += [Access("wait") for _ in range(wake_accesses(fast))]
-    addresses = [0, 1, 30, 31]
-    for invert in (0, 0xFF):
-        accesses += [Access("write", addr, checkerboard(addr) ^ invert) for addr in addresses]
-        accesses += [Access("read", addr, checkerboard(addr) ^ invert) for addr in addresses]
-    accesses.append(Access("read", 0, checkerboard(0) ^ 0xFF, mode_changed=True))
+    accesses.append(Access("read", 0, stored_word(0), counted=False))
+    for invert, order in ((0, [0, 1, 31, 30]), (0xFF, [1, 0, 30, 31])):
+        accesses += [Access("write", addr, checkerboard(addr) ^ invert) for addr in (0, 1, 30, 31)]
+        accesses += [Access("read", addr, checkerboard(addr) ^ invert) for addr in order]
+    accesses.append(Access("read", 1, checkerboard(1) ^ 0xFF, mode_changed=True, counted=False))
     accesses.append(Access("wait"))
-    accesses.append(Access("read", 31, checkerboard(31) ^ 0xFF))
+    accesses.append(Access("read", 31, checkerboard(31) ^ 0xFF, counted=False))
     return accesses
+
+
+def first_read_word(accesses):
+    """Return the word of the first read."""
+    return next(a.data for a in accesses if a.kind == "read")
+
+
+def initial_dout(accesses):
+    """Return the word that the output latches start with, the complement of the first read."""
+    return first_read_word(accesses) ^ 0xFF
+
+
+def check_pattern(accesses, held):
+    """Refuse a pattern in which a read expects a bit that DOUT already holds."""
+    for k, access in enumerate(accesses):
+        if access.kind != "read":
+            continue
+        same = ~(access.data ^ held) & 0xFF
+        if same:
+            raise ValueError(f"read {k} of address {access.addr} expects 0x{access.data:02X} "
+                             f"while DOUT holds 0x{held:02X}, so bits 0x{same:02X} need no decision")
+        held = access.data
 
 
 def power_pattern(fast, pairs=4):
@@ -171,6 +205,10 @@ def level(bit, scale):
     return "{" + scale + "*vdd}" if bit else "0"
 
 
+def rail(bit):
+    return "{vdd}" if bit else "0"
+
+
 def stacked_sources(fast_schedule, low_schedule):
     """Return the clock and input sources of both starting modes.
 
@@ -217,11 +255,19 @@ def cell_names(prefix):
             for bit in range(BITS) for half in range(HALVES) for row in range(ROWS)]
 
 
-def initial_conditions(prefix):
-    """Return .ic lines that store 0 in every cell and clear every output latch."""
-    lines = [f".ic v({cell}.q)=0 v({cell}.qb)={{vdd}}" for cell in cell_names(prefix)]
-    lines += [f".ic v({prefix}.xslice{bit}.xsense.xlatch.q)=0 v({prefix}.xslice{bit}.xsense.xlatch.qb)={{vdd}}"
-              for bit in range(BITS)]
+def initial_conditions(prefix, dout):
+    """Return .ic lines that store the inverse checkerboard in every cell and a word in the output latches."""
+    lines = []
+    for bit in range(BITS):
+        for half in range(HALVES):
+            for row in range(ROWS):
+                cell = f"{prefix}.xslice{bit}.xcol{half}_r{row}"
+                high = stored_word(2 * row + half) >> bit & 1
+                lines.append(f".ic v({cell}.q)={rail(high)} v({cell}.qb)={rail(1 - high)}")
+    for bit in range(BITS):
+        latch = f"{prefix}.xslice{bit}.xsense.xlatch"
+        high = dout >> bit & 1
+        lines.append(f".ic v({latch}.q)={rail(high)} v({latch}.qb)={rail(1 - high)}")
     return lines
 
 
@@ -230,9 +276,11 @@ def macro_lines():
     ports = OUTPUTS[:-1] + DOUTS + ["vdd", "0"]
     lines = ["xmacro " + " ".join(ports[:11]), "+ " + " ".join(ports[11:23]), "+ " + " ".join(ports[23:]) + " nagmira"]
     lines.append("")
-    lines.append("* Load each output with a kit buffer on its own supply")
-    for name in DOUTS + ["ready"]:
-        lines.append(f"xload_{name} {name} 0 0 vdd_load vdd_load {name}_load sky130_fd_sc_hd__buf_2")
+    lines.append("* Load DOUT as the latch's driver is sized, a buf_4 and 20 fF of wire, and READY with a buf_2")
+    for name in DOUTS:
+        lines.append(f"xload_{name} {name} 0 0 vdd_load vdd_load {name}_load sky130_fd_sc_hd__buf_4")
+        lines.append(f"cwire_{name} {name} 0 20f")
+    lines.append("xload_ready ready 0 0 vdd_load vdd_load ready_load sky130_fd_sc_hd__buf_2")
     return lines
 
 
@@ -266,6 +314,8 @@ def macro_deck():
     """Return the text of the macro bench."""
     fast = Schedule(True, macro_pattern(True))
     low = Schedule(False, macro_pattern(False))
+    for schedule in (fast, low):
+        check_pattern(schedule.accesses, initial_dout(schedule.accesses))
     inputs = cosim_order(INPUTS)
     outputs = cosim_order(OUTPUTS)
     lines = header("Nagmira macro pattern", stop_by_mode(fast, low))
@@ -285,8 +335,8 @@ def macro_deck():
               "",
               "* Macro"]
     lines += macro_lines()
-    lines += ["", "* Store 0 in every cell and output latch before the pattern"]
-    lines += initial_conditions("xmacro")
+    lines += ["", "* Store the inverse checkerboard in every cell and the complement of the first read in the output latches"]
+    lines += initial_conditions("xmacro", initial_dout(fast.accesses))
     lines += ["",
               ".control",
               "save v(ready) " + " ".join(f"v({n})" for n in DOUTS),
@@ -349,8 +399,8 @@ def current_deck(title, stop, window, schedules, tran, extra=()):
     lines += sequencer_lines()
     lines += ["", "* Macro"]
     lines += macro_lines()
-    lines += ["", "* Store 0 in every cell and output latch before the pattern"]
-    lines += initial_conditions("xmacro")
+    lines += ["", "* Store the inverse checkerboard in every cell and 0 in the output latches"]
+    lines += initial_conditions("xmacro", 0)
     lines += ["",
               ".control",
               "save i(vdd)"]
@@ -409,21 +459,13 @@ def value_at(times, values, time):
     """Return a linearly interpolated value, failing outside the record."""
     if time < times[0] or time > times[-1]:
         raise ValueError(f"time {time:g} is outside the record")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    share = (time - times[low]) / span if span else 0.0
-    return values[low] + share * (values[high] - values[low])
+    return float(numpy.interp(time, times, values))
 
 
 def check_macro(path, fast, vdd, out=sys.stdout):
-    """Count correct bits of the pattern reads and check READY and the mode-change reads."""
+    """Count correct bits of the pattern reads and check READY, the wake-up read and the mode-change reads."""
     schedule = Schedule(fast, macro_pattern(fast))
+    check_pattern(schedule.accesses, initial_dout(schedule.accesses))
     names, columns = read_table(path)
     wanted = ["time", "v(ready)"] + [f"v({n})" for n in DOUTS]
     if [n.lower() for n in names] != wanted:
@@ -453,23 +495,29 @@ def check_macro(path, fast, vdd, out=sys.stdout):
 
     pattern_ok = 0
     mode_change_errors = 0
+    wake_read_errors = 0
     for k, addr, word in schedule.reads():
         read = sum(bit(douts[b], schedule.sample_time(k)) << b for b in range(BITS))
         correct = BITS - bin(read ^ word).count("1")
         after_change = schedule.change is not None and k >= schedule.change
-        print(f"read {k:3d} address {addr:2d} expected 0x{word:02X} got 0x{read:02X}"
-              f"{' after the mode change' if after_change else ''}", file=out)
+        note = " after the mode change" if after_change else "" if schedule.accesses[k].counted else " after READY rose"
+        print(f"read {k:3d} address {addr:2d} expected 0x{word:02X} got 0x{read:02X}{note}", file=out)
         if after_change:
             mode_change_errors += BITS - correct
+        elif not schedule.accesses[k].counted:
+            wake_read_errors += BITS - correct
         else:
             pattern_ok += correct
     for error in errors:
         print(f"error: {error}", file=out)
     if mode_change_errors:
         print(f"error: {mode_change_errors} wrong bits in the reads at the mode change", file=out)
-    failed = bool(errors or mode_change_errors)
+    if wake_read_errors:
+        print(f"error: {wake_read_errors} wrong bits in the first read after READY rose", file=out)
+    failed = bool(errors or mode_change_errors or wake_read_errors)
     print(f"ready_errors = {len(errors)}", file=out)
     print(f"mode_change_errors = {mode_change_errors}", file=out)
+    print(f"wake_read_errors = {wake_read_errors}", file=out)
     print(f"bits_ok = {0 if failed else pattern_ok}", file=out)
     return 0 if failed else pattern_ok
 

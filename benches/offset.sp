@@ -66,9 +66,12 @@ Xslice wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_
 Xload dout 0 0 vdd vdd dout_buffered sky130_fd_sc_hd__buf_4
 Cload_dout dout 0 20f
 
-* Start every decision from a stored 0
-* The output latch's state pulls the next decision slightly, so every step must start from the same one
-.ic v(xslice.xsense.xlatch.q)=0 v(xslice.xsense.xlatch.qb)={vdd}
+* Start every decision of a search from one stored state of the output latch
+* The stored state can pull the decision, so the searches start from 0 and from 1 and the worse is kept
+.param stored=0
+.param repeat=0
+.csparam repeat={repeat}
+.ic v(xslice.xsense.xlatch.q)={stored*vdd} v(xslice.xsense.xlatch.qb)={(1-stored)*vdd}
 
 .control
 save v(dout)
@@ -85,13 +88,20 @@ let period = 8 * cycle
 let half = supply / 2
 let low_level = 0.2 * supply
 let high_level = 0.8 * supply
-let results = vector(2)
+let results = vector(3)
 let out_of_range = 0
 let undecided = 0
 
-* Run two full searches on the same sample
+* Search from a stored 0 and a stored 1, and once more from a stored 0 where the repeat is asked for
+let passes = 2 + repeat
 let pass = 0
-while pass < 2
+while pass < passes
+  if pass = 1
+    alterparam stored=1
+  else
+    alterparam stored=0
+  end
+  reset
   let low = -limit
   let high = limit
   let step = 0
@@ -159,16 +169,25 @@ while pass < 2
   let pass = pass + 1
 end
 
-* Report the offset, or a figure far out of range when the search did not bound it
-let offset_mv = results[0]
-let second_mv = results[1]
-let repeat_mv = abs(offset_mv - second_mv)
+* Report the worse of the two stored states, or a figure far out of range when a search did not bound it
+let from_zero_mv = results[0]
+let from_one_mv = results[1]
+let offset_mv = from_zero_mv
+if abs(from_one_mv) > abs(from_zero_mv)
+  let offset_mv = from_one_mv
+end
+let hysteresis_mv = abs(from_one_mv - from_zero_mv)
 if out_of_range > 0
   let offset_mv = 1000
 end
 echo "offset_mv = $&offset_mv"
-echo "repeat_mv = $&repeat_mv"
-echo "second_mv = $&second_mv"
+echo "from_zero_mv = $&from_zero_mv"
+echo "from_one_mv = $&from_one_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+if repeat > 0.5
+  let repeat_mv = abs(results[2] - from_zero_mv)
+  echo "repeat_mv = $&repeat_mv"
+end
 echo "out_of_range = $&out_of_range"
 echo "undecided_steps = $&undecided"
 .endc

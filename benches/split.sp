@@ -113,7 +113,7 @@ CWDOUT dout 0 20f
 .ic v(xslice.xsense.xlatch.q)=0 v(xslice.xsense.xlatch.qb)={vdd}
 
 .control
-save v(wl0) v(wl15) v(sae) v(sl) v(slb) v(xslice.bl0) v(xslice.blb0) v(dout)
+save v(pre_n) v(wl0) v(wl15) v(sae) v(sl) v(slb) v(xslice.bl0) v(xslice.blb0) v(dout) v(xslice.xsense.outp) v(xslice.xsense.outn)
 let stop = 8 * cycle
 tran 10p $&stop
 let half = $&supply / 2
@@ -147,6 +147,21 @@ let sample_two = 8 * $&cycle - 0.05n
 meas tran dout_one find v(dout) at=$&sample_one
 meas tran dout_two find v(dout) at=$&sample_two
 
+* Measure SAE to DOUT at the levels that the read really leaves on the sense lines
+meas tran dout_one_rise when v(dout)=half rise=1 from=sae_one
+meas tran dout_two_fall when v(dout)=half fall=1 from=sae_two
+let read_delay_ns = 1e9 * max(dout_one_rise - sae_one, dout_two_fall - sae_two)
+
+* Find the preamp outputs' peak, reached when the precharge pulls the sense lines back up
+meas tran outp_peak max v(xslice.xsense.outp)
+meas tran outn_peak max v(xslice.xsense.outn)
+let preamp_peak_v = max(outp_peak, outn_peak)
+let overshoot_mv = 1000 * (preamp_peak_v - $&supply)
+
+* Compare with the overshoot of the kit's buf_16 that drives PRE_N
+meas tran pre_n_peak max v(pre_n)
+let buffer_overshoot_mv = 1000 * (pre_n_peak - $&supply)
+
 let split_mv = 1000 * min(split_one, split_two)
 let t100_ns = 1e9 * max(bl_one - wl_one, bl_two - wl_two)
 let precharge_mv = 1000 * ($&supply - min(bl_end, blb_end))
@@ -155,5 +170,9 @@ echo "split_mv = $&split_mv"
 echo "t100_ns = $&t100_ns"
 echo "precharge_mv = $&precharge_mv"
 echo "read_ok = $&read_ok"
+echo "read_delay_ns = $&read_delay_ns"
+echo "preamp_peak_v = $&preamp_peak_v"
+echo "overshoot_mv = $&overshoot_mv"
+echo "buffer_overshoot_mv = $&buffer_overshoot_mv"
 .endc
 .end

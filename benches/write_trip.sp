@@ -152,8 +152,10 @@ let high_level = 0.8 * $&supply
 * Check the write at the end of cycle 1 and after the wordline fell
 meas tran wl_rise when v(wwl0)=half rise=1
 meas tran flip when v(xw.xcol0_r0.qb)=half rise=1
-meas tran sl_low find v(sl_w) at=9.95n
-meas tran bl_low find v(xw.bl0) at=9.95n
+
+* Take the driven level at the flip, while the driver still sinks the cell's pull-up current
+meas tran sl_low find v(sl_w) at=flip
+meas tran bl_low find v(xw.bl0) at=flip
 meas tran q_end find v(xw.xcol0_r0.q) at=9.95n
 meas tran qb_end find v(xw.xcol0_r0.qb) at=9.95n
 meas tran q_held find v(xw.xcol0_r0.q) at=19.95n

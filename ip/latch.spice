@@ -23,8 +23,4 @@ XDRIVEP DOUT QB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=
 XDRIVEN DOUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DOUT driver
 XDUMMYP QDUMMY Q VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy driver, balances the load of Q against QB
 XDUMMYN QDUMMY Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy driver
-COUTA OUTA VSS 1f $ wire estimate
-COUTB OUTB VSS 1f $ wire estimate
-CQ Q VSS 1f $ wire estimate
-CQB QB VSS 1f $ wire estimate
 .ends latch

@@ -15,9 +15,9 @@ XBROW0 ROW0 VSS VSS VDD VDD row0_b sky130_fd_sc_hd__buf_2 $ one predecoder input
 XBROW1 ROW1 VSS VSS VDD VDD row1_b sky130_fd_sc_hd__buf_2
 XBROW2 ROW2 VSS VSS VDD VDD row2_b sky130_fd_sc_hd__buf_2
 XBROW3 ROW3 VSS VSS VDD VDD row3_b sky130_fd_sc_hd__buf_2
-XBCS0 CSEL0 VSS VSS VDD VDD csel0_b sky130_fd_sc_hd__buf_8 $ 32 pass-gate NMOS of the eight muxes
+XBCS0 CSEL0 VSS VSS VDD VDD csel0_b sky130_fd_sc_hd__buf_8 $ 16 pass-gate NMOS of column 0 in the eight muxes
 XBCS1 CSEL1 VSS VSS VDD VDD csel1_b sky130_fd_sc_hd__buf_8
-XBCSN0 CSEL_N0 VSS VSS VDD VDD csel_n0_b sky130_fd_sc_hd__buf_8 $ 32 pass-gate PMOS of the eight muxes
+XBCSN0 CSEL_N0 VSS VSS VDD VDD csel_n0_b sky130_fd_sc_hd__buf_8 $ 16 pass-gate PMOS of column 0 in the eight muxes
 XBCSN1 CSEL_N1 VSS VSS VDD VDD csel_n1_b sky130_fd_sc_hd__buf_8
 XBDQ0 DQ0 VSS VSS VDD VDD dq0_b sky130_fd_sc_hd__buf_2 $ one write driver
 XBDQ1 DQ1 VSS VSS VDD VDD dq1_b sky130_fd_sc_hd__buf_2

@@ -44,31 +44,4 @@ XMUX BL0 BLB0 BL1 BLB1 SL SLB CSEL0 CSEL1 CSEL_N0 CSEL_N1 VDD VSS column_mux
 XSENSE SL SLB PRE_N SAE VBN TAIL_ON FAST FAST_N DOUT VDD VSS sense_amp
 XWRITE SL SLB WDE DQ VDD VSS write_driver
 
-* Estimate the bitline wires, which bring each line to about 55 fF
-CWIRE_BL0 BL0 VSS 44f $ wire estimate
-CWIRE_BLB0 BLB0 VSS 44f $ wire estimate
-CWIRE_BL1 BL1 VSS 44f $ wire estimate
-CWIRE_BLB1 BLB1 VSS 44f $ wire estimate
-
-* Estimate the sense line wires
-CWIRE_SL SL VSS 5f $ wire estimate
-CWIRE_SLB SLB VSS 5f $ wire estimate
-
-* Estimate this slice's share of each wordline wire
-CWIRE_WL0 WL0 VSS 13f $ wire estimate
-CWIRE_WL1 WL1 VSS 13f $ wire estimate
-CWIRE_WL2 WL2 VSS 13f $ wire estimate
-CWIRE_WL3 WL3 VSS 13f $ wire estimate
-CWIRE_WL4 WL4 VSS 13f $ wire estimate
-CWIRE_WL5 WL5 VSS 13f $ wire estimate
-CWIRE_WL6 WL6 VSS 13f $ wire estimate
-CWIRE_WL7 WL7 VSS 13f $ wire estimate
-CWIRE_WL8 WL8 VSS 13f $ wire estimate
-CWIRE_WL9 WL9 VSS 13f $ wire estimate
-CWIRE_WL10 WL10 VSS 13f $ wire estimate
-CWIRE_WL11 WL11 VSS 13f $ wire estimate
-CWIRE_WL12 WL12 VSS 13f $ wire estimate
-CWIRE_WL13 WL13 VSS 13f $ wire estimate
-CWIRE_WL14 WL14 VSS 13f $ wire estimate
-CWIRE_WL15 WL15 VSS 13f $ wire estimate
 .ends

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int WAKE_FAST = 80,
-    parameter int WAKE_LOW  = 20
+    parameter int WAKE_FAST = 24,
+    parameter int WAKE_LOW  = 8
 ) (
     input  logic       CLK,
     input  logic       RST_N,

@@ -48,6 +48,9 @@ LOAD_SWITCH_FRACTION = 0.02
 HEADROOM_MARGIN = 0.100
 TAIL_CHECK_INPUT_DROP = 0.250
 GRID = 0.005
+LATCH_PAIRS = (("input", "XINP", "XINN", "nfet"),
+               ("cross NMOS", "XCROSSNP", "XCROSSNN", "nfet"),
+               ("cross PMOS", "XCROSSPP", "XCROSSPN", "pfet"))
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.15
 MAX_PAIR_LENGTH = 4.0
@@ -133,9 +136,13 @@ class Neighbours:
         self.bias_path = bias_path
         self.bias = read_instances(bias_path)
         latch = read_instances(latch_path)
-        self.latch_width, self.latch_length = instance_size(latch, "XINP", latch_path)
-        if instance_size(latch, "XINN", latch_path) != (self.latch_width, self.latch_length):
-            raise SizingError("{}: XINP and XINN differ".format(latch_path))
+        self.latch_pairs = {}
+        for role, first, second, kind in LATCH_PAIRS:
+            size = instance_size(latch, first, latch_path)
+            if instance_size(latch, second, latch_path) != size:
+                raise SizingError("{}: {} and {} differ".format(latch_path, first, second))
+            self.latch_pairs[role] = (kind, size[0], size[1])
+        self.latch_width, self.latch_length = self.latch_pairs["input"][1:]
         self.bias_switch_width, self.bias_switch_length = instance_size(self.bias, "XSWP", bias_path)
 
 
@@ -421,7 +428,31 @@ def size_geometry(corners, neighbours, gain_target, reference_segments, log):
                     reference_segments=geometry.reference_segments)
 
 
-def offset_terms(geometry, neighbours, point, mode):
+def latch_sigma_mv(corner, neighbours):
+    """Offset sigma at the latch input from every pair of the latch, in mV
+
+    The input pair integrates first. The cross-coupled pairs take part only once the latch's
+    outputs have fallen by a PMOS threshold, so their threshold errors are divided by the gain
+    of that integration, gm/ID of the input device times the PMOS threshold, and weighted by
+    their gm/ID over the input device's. Every gm/ID is taken at V_GS and V_DS of VDD/2.
+    """
+    half = corner.vdd / 2.0
+    kind, width, length = neighbours.latch_pairs["input"]
+    input_gm_id = corner.device(kind, width, length).lookup("gm_id", half, half)
+    kind, width, length = neighbours.latch_pairs["cross PMOS"]
+    threshold = abs(corner.device(kind, width, length).lookup("vth", half, half))
+    integration = input_gm_id * threshold
+    terms = []
+    for role, _, _, _ in LATCH_PAIRS:
+        kind, width, length = neighbours.latch_pairs[role]
+        weight = 1.0
+        if role != "input":
+            weight = corner.device(kind, width, length).lookup("gm_id", half, half) / input_gm_id / integration
+        terms.append(weight * mismatch.pair_sigma_mv(width, length, kind))
+    return mismatch.combine(*terms)
+
+
+def offset_terms(geometry, neighbours, point, mode, corner):
     """Input-referred offset sigma of the pair, the loads and the latch, in mV"""
     pair = mismatch.pair_sigma_mv(geometry.pair_width, geometry.pair_length)
     segment = point["segment"]
@@ -435,7 +466,7 @@ def offset_terms(geometry, neighbours, point, mode):
         share = (switch / (switch + (LOAD_SEGMENTS - 1) * segment)) ** 2
         load_sigma = math.sqrt(segment_sigma ** 2 + (LOAD_SEGMENTS - 1) * (share * segment_sigma) ** 2)
     load = 1e3 * math.sqrt(2.0) * load_sigma / point["load"] / point["pair_gm_id"]
-    latch = mismatch.pair_sigma_mv(neighbours.latch_width, neighbours.latch_length) / point["gain"]
+    latch = latch_sigma_mv(corner, neighbours) / point["gain"]
     return {"pair": pair, "load": load, "latch": latch, "total": mismatch.combine(pair, load, latch)}
 
 
@@ -452,7 +483,7 @@ def evaluate(corners, geometry, neighbours):
             point["tail_margin"] = tail_case["leg_vds"] - tail_case["leg_vdsat"] - HEADROOM_MARGIN
             point["pair_margin"] = point["pair_vds"] - point["pair_vdsat"]
             point["diode_margin"] = bias["diode_vds"] - bias["diode_vdsat"] - HEADROOM_MARGIN
-            point["offset"] = offset_terms(geometry, neighbours, point, mode)
+            point["offset"] = offset_terms(geometry, neighbours, point, mode, corner)
             point["budget"] = OFFSET_BUDGET_TT_MV if name == "tt" else OFFSET_BUDGET_MV
             results[name, mode] = point
     return results
@@ -565,9 +596,6 @@ def netlist(geometry, results):
         lines.append(device_line("XT{}".format(leg), "LEG{}".format(leg), "VBN", "VSS", "VSS", nfet, geometry.source_width,
                                  SOURCE_LENGTH, "current source, gm/ID {:.1f} at tt, copy of the reference diode".format(
                                      typical["leg_gm_id"])))
-    lines.append("CTAIL TAIL VSS 2f $ wire estimate")
-    lines.append("COUTP OUTP VSS 2f $ wire estimate")
-    lines.append("COUTN OUTN VSS 2f $ wire estimate")
     lines.append(".ends preamp")
     return "\n".join(lines) + "\n"
 
@@ -663,9 +691,12 @@ def report(geometry, results, neighbours, mode, command, failures, out):
                 point["pair_vth"] * 1e3, terms["pair"], terms["load"], terms["latch"], terms["total"], point["budget"]))
     out("")
     out("Offsets are input-referred sigmas in mV from the kit's mismatch expressions. V_TH (mV) is the pair's")
-    out("at its own V_SB. The latch term is the {:.2f}/{:.2f} um latch input pair ({:.1f} mV) divided by the gain.".format(
-        neighbours.latch_width, neighbours.latch_length,
-        mismatch.pair_sigma_mv(neighbours.latch_width, neighbours.latch_length)))
+    out("at its own V_SB. The latch term holds every pair of the latch divided by the gain. The cross-coupled")
+    out("pairs are divided by the gain of the latch's integration phase and weighted by their gm/ID.")
+    for role, _, _, _ in LATCH_PAIRS:
+        kind, width, length = neighbours.latch_pairs[role]
+        out("  {:10s} {} {:.2f}/{:.2f} um, pair sigma {:.1f} mV".format(
+            role, kind, width, length, mismatch.pair_sigma_mv(width, length, kind)))
     out("")
 
     # Bias block

@@ -15,15 +15,17 @@ import make_decks  # noqa: E402
 VDD = 1.8
 
 
-def synthetic_record(path, fast, flip=None, ready_late=False):
-    """Write a record in which DOUT holds each read's expected word from its SAE on."""
+def synthetic_record(path, fast, flip=None, ready_late=False, frozen=False):
+    """Write a record in which DOUT holds each read's expected word from its SAE on, or never moves."""
     schedule = make_decks.Schedule(fast, make_decks.macro_pattern(fast))
+    start = make_decks.initial_dout(schedule.accesses)
     first = next(k for k, a in enumerate(schedule.accesses) if a.kind in ("write", "read"))
     events = []
     for k, address, word in schedule.reads():
         if flip is not None and k == flip[0]:
             word ^= 1 << flip[1]
-        events.append((schedule.boundaries[k] + 2.5 * schedule.access_period(k), word))
+        if not frozen:
+            events.append((schedule.boundaries[k] + 2.5 * schedule.access_period(k), word))
     ready_rise = schedule.boundaries[first - 1] + (4 * schedule.access_period(first) if ready_late else 0.0)
     ready_fall = schedule.boundaries[schedule.change]
     ready_back = schedule.boundaries[schedule.change + 1]
@@ -32,9 +34,9 @@ def synthetic_record(path, fast, flip=None, ready_late=False):
                    | {schedule.sample_time(k) for k, _, _ in schedule.reads()})
     lines = [" time v(ready) " + " ".join(f"v(dout{b})" for b in range(8))]
     for time in times:
-        word = 0
-        for start, value in events:
-            if time >= start:
+        word = start
+        for event, value in events:
+            if time >= event:
                 word = value
         ready = VDD if (ready_rise <= time < ready_fall or time >= ready_back) else 0.0
         bits = " ".join(f"{VDD if word >> b & 1 else 0.0:.6e}" for b in range(8))
@@ -109,6 +111,42 @@ def test_short_record_fails(tmp_path):
     path.write_text("\n".join(lines[: len(lines) // 2]))
     with pytest.raises(ValueError):
         make_decks.check_macro(path, True, VDD, io.StringIO())
+
+
+def test_frozen_dout_gives_fewer_than_64(tmp_path):
+    print("checking a record whose DOUT never leaves its initial word")
+    synthetic_record(tmp_path / "macro.txt", True, frozen=True)
+    assert make_decks.check_macro(tmp_path / "macro.txt", True, VDD, io.StringIO()) < 64
+
+
+@pytest.mark.parametrize("fast", [True, False])
+def test_pattern_flips_every_bit(fast):
+    print(f"checking that every read of the pattern needs a decision, fast={fast}")
+    accesses = make_decks.macro_pattern(fast)
+    make_decks.check_pattern(accesses, make_decks.initial_dout(accesses))
+    assert make_decks.first_read_word(accesses) == make_decks.stored_word(0)
+
+
+def test_repeated_word_is_refused():
+    print("checking a pattern that reads the same word twice")
+    accesses = make_decks.macro_pattern(True)
+    reads = [k for k, a in enumerate(accesses) if a.kind == "read"]
+    accesses.insert(reads[3] + 1, make_decks.Access("read", accesses[reads[3]].addr, accesses[reads[3]].data))
+    with pytest.raises(ValueError):
+        make_decks.check_pattern(accesses, make_decks.initial_dout(accesses))
+
+
+def test_latches_start_opposite_to_the_first_read():
+    print("checking the start word of the output latches")
+    accesses = make_decks.macro_pattern(True)
+    assert make_decks.initial_dout(accesses) == make_decks.first_read_word(accesses) ^ 0xFF
+
+
+def test_first_access_after_ready_is_a_read():
+    print("checking the first access after the wake-up")
+    accesses = make_decks.macro_pattern(True)
+    first = next(a for a in accesses if a.kind in ("write", "read"))
+    assert first.kind == "read"
 
 
 def test_checkerboard_alternates():

@@ -196,6 +196,40 @@ def test_sizer_writes_the_interface(small_lut):
     assert size.netlist(geometry, results) == text
 
 
+def resized_latch(folder, names, width, length):
+    """Copy the latch netlist with some devices at another size"""
+    lines = []
+    for line in (ROOT / "ip" / "latch.spice").read_text().splitlines():
+        if line.split() and line.split()[0] in names:
+            line = re.sub(r" w=\S+ l=\S+", " w={} l={}".format(width, length), line)
+        lines.append(line)
+    path = Path(folder, "latch_{}.spice".format(names[0]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_latch_term_counts_every_pair(small_lut, tmp_path):
+    print("checking that every pair of the latch moves the sizer's latch term")
+    corner = lut.load(str(small_lut), "tt")
+    neighbours = size.Neighbours()
+    base = size.latch_sigma_mv(corner, neighbours)
+    input_only = mismatch.pair_sigma_mv(neighbours.latch_width, neighbours.latch_length)
+    print("  latch term {:.2f} mV, input pair alone {:.2f} mV".format(base, input_only))
+    assert base > 1.05 * input_only
+    for pair in (("XCROSSNP", "XCROSSNN"), ("XCROSSPP", "XCROSSPN")):
+        larger = size.Neighbours(latch_path=str(resized_latch(tmp_path, pair, 4.0, 0.6)))
+        term = size.latch_sigma_mv(corner, larger)
+        print("  {} at 4.0/0.6 um: {:.2f} mV".format(" and ".join(pair), term))
+        assert term < base - 0.1
+
+
+def test_latch_with_unequal_pair_fails(tmp_path):
+    print("reading a latch whose cross-coupled PMOS differ")
+    path = resized_latch(tmp_path, ("XCROSSPP",), 2.0, 0.3)
+    with pytest.raises(size.SizingError):
+        size.Neighbours(latch_path=str(path))
+
+
 def test_absurd_reference_ratio_is_rejected(small_lut, tmp_path):
     print("sizing with three reference segments, which leaves the pair no headroom at ff")
     out = tmp_path / "preamp.spice"

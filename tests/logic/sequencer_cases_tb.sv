@@ -3,9 +3,10 @@
 
 module sequencer_cases_tb;
 
-  localparam int  WAKE_FAST    = 80;
-  localparam int  WAKE_LOW     = 20;
-  localparam real WAKE_NS      = 400.0;
+  localparam int  WAKE_FAST    = 24;
+  localparam int  WAKE_LOW     = 8;
+  // Wake for at least twice the worst VBN settling, 50.9 ns at ss and 85 C
+  localparam real WAKE_MIN_NS  = 102.0;
   localparam real HALF_FAST    = 2.5;
   localparam real HALF_LOW     = 10.0;
   localparam real TOLERANCE_NS = 0.001;
@@ -251,10 +252,10 @@ module sequencer_cases_tb;
   task automatic check_wake(input real restart, input int clocks, input real half);
     check_time(WAKE_MODE, ready_rise, restart + clocks * 2.0 * half, "READY rise after restart");
     checks = checks + 1;
-    if (ready_rise - restart < WAKE_NS - TOLERANCE_NS) begin
+    if (ready_rise - restart < WAKE_MIN_NS - TOLERANCE_NS) begin
       failures[WAKE_MODE] = failures[WAKE_MODE] + 1;
       $display("FAIL: READY rose %0.3f ns after the restart, under %0.1f ns",
-               ready_rise - restart, WAKE_NS);
+               ready_rise - restart, WAKE_MIN_NS);
     end
     $display("  READY rose %0.3f ns after the last restart", ready_rise - restart);
   endtask
@@ -374,7 +375,7 @@ module sequencer_cases_tb;
     $display("case wake_mode: fast wake-up restarted in low-power mode");
     standby(WAKE_MODE, 1'b1, HALF_FAST, 2);
     access(WAKE_MODE, 1'b1, 1'b1, 1'b0, 5'd1, 8'h01, 1'b0, 1'b1, 1'b0);
-    idle(WAKE_MODE, 1'b1, 7, 1'b0);
+    idle(WAKE_MODE, 1'b1, 3, 1'b0);
     access(WAKE_MODE, 1'b1, 1'b0, 1'b0, 5'd2, 8'h02, 1'b0, 1'b0, 1'b0, HALF_LOW);
     restart = boundary_time;
     idle(WAKE_MODE, 1'b0, WAKE_LOW / 4, 1'b1);
@@ -385,7 +386,6 @@ module sequencer_cases_tb;
     $display("case wake_mode: low-power wake-up restarted in fast mode");
     standby(WAKE_MODE, 1'b0, HALF_LOW, 2);
     access(WAKE_MODE, 1'b1, 1'b0, 1'b0, 5'd3, 8'h03, 1'b0, 1'b0, 1'b0);
-    idle(WAKE_MODE, 1'b0, 3, 1'b0);
     access(WAKE_MODE, 1'b1, 1'b1, 1'b0, 5'd4, 8'h04, 1'b0, 1'b1, 1'b0, HALF_FAST);
     restart = boundary_time;
     idle(WAKE_MODE, 1'b1, WAKE_FAST / 4, 1'b1);
@@ -398,7 +398,6 @@ module sequencer_cases_tb;
     access(WAKE_MODE, 1'b1, 1'b1, 1'b0, 5'd5, 8'h05, 1'b0, 1'b1, 1'b0);
     idle(WAKE_MODE, 1'b1, 4, 1'b0);
     access(WAKE_MODE, 1'b1, 1'b0, 1'b0, 5'd6, 8'h06, 1'b0, 1'b0, 1'b0, HALF_LOW);
-    idle(WAKE_MODE, 1'b0, 2, 1'b0);
     access(WAKE_MODE, 1'b1, 1'b1, 1'b0, 5'd7, 8'h07, 1'b0, 1'b1, 1'b0, HALF_FAST);
     restart = boundary_time;
     idle(WAKE_MODE, 1'b1, WAKE_FAST / 4, 1'b1);

@@ -29,3 +29,15 @@ The standby bench at ff, 1.98 V, 85 C gave 1.56 uA against the specification's 1
 ## Decks that did not run
 
 Several decks stopped in ngspice before printing a figure. The split, write and leakage decks used the slice without including the sense amplifier and slice files, and the SNM deck named a half cell that signoff does not supply, so each now includes the files above its listed cells. The standby deck set its averaging window from the stop time, a `.csparam` that a later `.csparam` expression cannot read, so the generator now writes the number. The bias settling deck read a mode parameter that its row did not set, so `signoff run` gave no value although `signoff sim ... --at mode=1` did. The row bias_settling now runs in both modes.
+
+## Write margin taken after the flip
+
+The write bench took the driven level at the end of cycle 1, after the cell had flipped and the driver carried no current, so it read about 0 V whatever the driver was. Taken at the flip, while the driver still sinks the cell's pull-up current, SL stood 34 to 36 mV up at fs and the margin fell to 19.9% in the worse of two samples (`signoff sim signoff/nagmira.toml write --corner fs --samples 2`, with the 2.0/0.15 stack). The four devices of the driver's stacks are now 4.0/0.15. The same run then gave SL at 17 to 19 mV and a margin of 20.9% in the worse sample. The 2.0/0.15 run is also the run at half the stack's width, and it shows the margin falling by 1.0% of VDD.
+
+## Preamp outputs above VDD at every read
+
+The split bench at ff put OUTP at 2.87 V, 0.89 V over VDD, at the start of cycle 0 (`signoff sim signoff/nagmira.toml split`). Two causes add there. SAE falls at the same edge as PRE_N, and the latch's reset pulls its internal nodes up while its tail is off, so the channel charge of the latch's input pair lifts its gates, which are the preamp outputs behind 20 kohm. The rising sense line also couples into its pair's drain. Two PMOS gated by PRE_N now hold OUTP and OUTN at VDD in precharge. At 1.0/0.15 they left 248 mV of overshoot at ff and at 3.0/0.15 they left 93 mV. At 6.0/0.15 they left 43 mV at ff. The sense-line precharge devices and equalizer were then made slow (0.42/0.5), which brought the worst corner to 37.5 mV at fs and 35.3 mV at ff. The peak then sits at the rise of PRE_N, where the clamps' own gate charge lifts the outputs. The kit's buf_16 on PRE_N overshoots by about 50 mV at ff in the same run, and the split bench now prints both figures (row preamp_overshoot).
+
+## Latch term of the sizer's offset budget
+
+The sizer counted only the latch's input pair, and predicted 2.75 mV at tt in fast mode against 3.14 mV measured over 32 samples. Referring each cross-coupled pair to the latch input by its gm/ID alone, at the latch's metastable point, predicted 4.46 mV and rejected the design, because the 1.0/0.15 PMOS pair of 21.4 mV then counts in full. The cross-coupled pairs only take part once the latch outputs have fallen by a PMOS threshold, after the input pair has integrated the input, so the sizer now divides their terms by that integration gain, gm/ID of the input device times the PMOS threshold. It predicts 2.85 mV at tt in fast mode (doc/sizer_fast.txt, made by `make size-commit`).
