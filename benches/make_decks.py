@@ -250,6 +250,9 @@ def cosim_order(names):
     return ordered
 
 
+# Name nets inside a slice as its flat extraction does (xcol0_r0/q becomes xcol0_r0_q).
+# signoff maps schematic names only for a listed cell placed in the deck itself, and
+# here each slice sits inside nagmira, so the decks name the extracted nets directly.
 def cell_names(prefix):
     return [f"{prefix}.xslice{bit}.xcol{half}_r{row}"
             for bit in range(BITS) for half in range(HALVES) for row in range(ROWS)]
@@ -263,11 +266,11 @@ def initial_conditions(prefix, dout):
             for row in range(ROWS):
                 cell = f"{prefix}.xslice{bit}.xcol{half}_r{row}"
                 high = stored_word(2 * row + half) >> bit & 1
-                lines.append(f".ic v({cell}.q)={rail(high)} v({cell}.qb)={rail(1 - high)}")
+                lines.append(f".ic v({cell}_q)={rail(high)} v({cell}_qb)={rail(1 - high)}")
     for bit in range(BITS):
-        latch = f"{prefix}.xslice{bit}.xsense.xlatch"
+        latch = f"{prefix}.xslice{bit}.xsense_xlatch"
         high = dout >> bit & 1
-        lines.append(f".ic v({latch}.q)={rail(high)} v({latch}.qb)={rail(1 - high)}")
+        lines.append(f".ic v({latch}_q)={rail(high)} v({latch}_qb)={rail(1 - high)}")
     return lines
 
 
@@ -359,8 +362,8 @@ def cell_check_lines(prefix, time_name):
     """Return control lines that count undecided cells at one time."""
     lines = ["let undecided = 0", "let smallest = vdd_value"]
     for cell in cell_names(prefix):
-        lines += [f"meas tran q find v({cell}.q) at=$&{time_name}",
-                  f"meas tran qb find v({cell}.qb) at=$&{time_name}",
+        lines += [f"meas tran q find v({cell}_q) at=$&{time_name}",
+                  f"meas tran qb find v({cell}_qb) at=$&{time_name}",
                   "let split = abs(q - qb)",
                   "if split < smallest",
                   "  let smallest = split",
@@ -404,7 +407,7 @@ def current_deck(title, stop, window, schedules, tran, extra=()):
     lines += ["",
               ".control",
               "save i(vdd)"]
-    lines += [f"save v({cell}.q) v({cell}.qb)" for cell in cell_names("xmacro")]
+    lines += [f"save v({cell}_q) v({cell}_qb)" for cell in cell_names("xmacro")]
     lines += [tran]
     lines += cell_check_lines("xmacro", "average_start")
     lines += current_lines("average_start", "average_stop", "idd_ua")

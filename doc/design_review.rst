@@ -76,6 +76,66 @@ Findings
      - The LUT sweeps V_SB and the sizer uses the pair's real source voltage.
      - Test test_headroom_case_at_slow_corner_with_body_effect, which holds the sizer's pair source, leg V_DS and pair V_TH at ss, -40 C to an ngspice operating point of the same circuit.
 
+Findings on the first cut
+-------------------------
+
+The first cut was read as a whole, with a transient of the split bench, and gave the findings R13 to R21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R13
+     - serious
+     - Four of the ten reads of the macro pattern expected the word that DOUT already held, so a lost SAE or a tail left off could still give 64 bits. The first access after READY was a write.
+     - The reads are ordered so that each expected word is the complement of the one on DOUT. The output latches start at the complement of the first read, and the first access after READY reads a word stored by the initial conditions. The deck generator and the checker refuse a pattern in which a read expects a bit that DOUT already holds.
+     - Tests test_frozen_dout_gives_fewer_than_64, test_repeated_word_is_refused and test_first_access_after_ready_is_a_read in tests/test_macro_check.py. Bench macro at every corner in both modes (rows function_tt and function).
+   * - R14
+     - serious
+     - The write margin took the driven level after the cell had flipped, so it read about 0 V whatever the driver was.
+     - The driven level is taken at the flip, while the driver sinks the cell's current. The driver's stack devices grew from 2.0/0.15 to 4.0/0.15.
+     - Bench write (row write_margin, 32 samples at fs). The runs at both stack widths are in the design notes.
+   * - R15
+     - serious
+     - CI took 30 min 21 s on a clean clone before any layout.
+     - The wake-up is shorter (R16), and the offset bench runs its repeated search only in the row offset_repeat.
+     - The README's run-time table, from one clean-clone run of `.ci/run` with the layout in.
+   * - R16
+     - moderate
+     - The 400 ns wake-up was eight times the worst VBN settling of 50.9 ns at ss, 85 C.
+     - The wake-up is 24 clocks in fast mode (120 ns) and 8 clocks in low-power mode (160 ns), at least twice the worst settling. The row bias_settling is held to 60 ns, half the shorter wake-up.
+     - Rows bias_settling and review_wake_mode, and the macro bench's read right after READY.
+   * - R17
+     - moderate
+     - Extraction renames the nets inside the slice, so an initial condition or a probe on a cell node could miss it.
+     - The slice's top cell labels the bitlines, every cell's storage nodes, the preamp outputs and the latch's nodes with their flattened names.
+     - The current benches print zero undecided cells on the extracted slice. The layout fault is caught by lvs.
+   * - R18
+     - moderate
+     - At each read the preamp outputs rose over VDD when PRE_N fell, 0.89 V at ff in the split bench, because the latch's reset and the rising sense lines couple into them.
+     - Two 6.0/0.15 PMOS gated by PRE_N hold the preamp outputs at VDD in precharge, and the sense-line precharge is slow (0.42/0.5).
+     - Bench split prints overshoot_mv at every corner (row preamp_overshoot, at most 50 mV).
+   * - R19
+     - moderate
+     - The offset search started every step from a stored 0, and the sizer's latch term counted only the latch's input pair.
+     - The search runs from a stored 0 and from a stored 1 and reports the worse. The sizer counts every pair of the latch, with the cross-coupled pairs divided by the gain of the latch's integration phase.
+     - Rows sense_offset_fast and sense_offset_low. Tests test_latch_term_counts_every_pair and test_latch_with_unequal_pair_fails in tests/test_sizer.py.
+   * - R20
+     - moderate
+     - The specification asks for the stability of each feedback amplifier and the start-up of each self-biased block, and the project said nothing of either.
+     - The README states that the macro has no feedback amplifier and that the bias is a poly resistor into a diode with one operating point.
+     - Row bias_settling, which starts VBN from 0 V at every corner in both modes and fails when VBN settles below 0.5 V.
+   * - R21
+     - moderate
+     - The sense delay was measured only with 20 mV about the preamp's rest level.
+     - The split bench also measures SAE to DOUT at the levels that a read leaves on the sense lines.
+     - Bench split prints read_delay_ns at every corner.
+
 Cases of the second reading
 ---------------------------
 
@@ -97,7 +157,7 @@ Cases of the second reading
      - Bench sequence (row review_wake_mode), both directions.
    * - C3
      - An offset bisection that draws new mismatch at every step reads a sigma that is too low.
-     - The bisection steps the input source with alter and never resets the circuit, and it runs twice on the same sample.
+     - The bisection steps the input source with alter. Between searches the stored state changes by alterparam and reset, which keep the sample's mismatch, and the row offset_repeat runs the search from a stored 0 twice.
      - Bench offset prints repeat_mv (row offset_repeat).
    * - C4
      - The user cannot tell which clock edge starts an access after reset.
