@@ -299,7 +299,7 @@ def header(title, stop, includes=()):
     lines += ["",
               "* Set the stop time and the print step",
               f".csparam tstop = {stop}",
-              ".csparam tstep = {mode > 0.5 ? 100p : 400p}",
+              ".csparam tstep = {mode > 0.5 ? 500p : 2n}",
               ".csparam vdd_value = {vdd}",
               "",
               "* Supplies",

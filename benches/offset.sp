@@ -12,11 +12,15 @@ Vdd vdd 0 {vdd}
 .csparam cycle={cycle}
 .csparam edge={edge}
 
+* Release the precharge 1 ns in, since the operating point at 0 is already precharged
+.param start=1n
+.csparam start={start}
+
 * Drive the clocked controls through a flop's output impedance into kit buffers
-Vpre pre_source 0 pwl(0 0 {cycle} 0 {cycle+edge} {vdd})
+Vpre pre_source 0 pwl(0 0 {start} 0 {start+edge} {vdd})
 Rpre pre_source pre_in 200
 Cpre pre_in 0 5f
-Vsae sae_source 0 pwl(0 0 {2.5*cycle} 0 {2.5*cycle+edge} {vdd})
+Vsae sae_source 0 pwl(0 0 {start+1.5*cycle} 0 {start+1.5*cycle+edge} {vdd})
 Rsae sae_source sae_in 200
 Csae sae_in 0 5f
 Xbpre pre_in 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_16
@@ -49,10 +53,10 @@ Xbias tail_on vbn vdd 0 bias
 Cload_vbn vbn 0 600f
 
 * Apply the input through the column's source impedance
-* A bitline is about 55 fF, its wire about 50 ohm, and the selected mux's PMOS about 3.6 kohm near VDD at tt
+* Keep the schematic's 55 fF bitline, more than the drawn one, behind 50 ohm of wire and 3.6 kohm of mux PMOS near VDD at tt
 * Both lines rest at VDD in precharge, and the search alters the level that one line steps down to
-Vsl sl_source 0 pulse({vdd} {vdd} {cycle} {edge} {edge} {4*cycle} {8*cycle})
-Vslb slb_source 0 pulse({vdd} {vdd} {cycle} {edge} {edge} {4*cycle} {8*cycle})
+Vsl sl_source 0 pulse({vdd} {vdd} {start} {edge} {edge} {4*cycle} {8*cycle})
+Vslb slb_source 0 pulse({vdd} {vdd} {start} {edge} {edge} {4*cycle} {8*cycle})
 Rwire_sl sl_source bl_sl 50
 Rwire_slb slb_source bl_slb 50
 Cbl_sl bl_sl 0 55f
@@ -79,10 +83,10 @@ save v(dout)
 * Set the search, ten halvings of a 100 mV range
 let limit = 0.05
 let halvings = 10
-let stop = 3 * cycle
+let stop = start + 1.5 * cycle + 2e-9
 let maxstep = cycle / 100
-let sample_time = stop - 0.05 * cycle
-let delay = cycle
+let sample_time = stop - 1e-10
+let delay = start
 let width = 4 * cycle
 let period = 8 * cycle
 let half = supply / 2
@@ -129,7 +133,7 @@ while pass < passes
     alter @vsl[pulse] = [ $&supply $&sl_level $&delay $&edge $&edge $&width $&period ]
     alter @vslb[pulse] = [ $&supply $&slb_level $&delay $&edge $&edge $&width $&period ]
 
-    * Read the decision half a cycle after SAE
+    * Read the decision 2 ns after SAE, past the sense delay at every corner
     tran 5p $&stop 0 $&maxstep
     meas tran level find v(dout) at=$&sample_time
     let decision = 0

@@ -53,7 +53,7 @@ Xbias tail_on vbn vdd 0 bias
 Cload_vbn vbn 0 600f
 
 * Apply the split through the column's source impedance
-* A bitline is about 55 fF, its wire about 50 ohm, and the selected mux's PMOS about 3.6 kohm near VDD at tt
+* Keep the schematic's 55 fF bitline, more than the drawn one, behind 50 ohm of wire and 3.6 kohm of mux PMOS near VDD at tt
 * Both lines rest at VDD in precharge, then one line steps down by the split
 Vsl sl_source 0 pwl(0 {vdd} {cycle} {vdd} {cycle+edge} {vdd-split} {4*cycle} {vdd-split} {4*cycle+edge} {vdd}
 + {9*cycle} {vdd} {9*cycle+edge} {vdd-split} {12*cycle} {vdd-split})

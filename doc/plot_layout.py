@@ -5,8 +5,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 700
-HEIGHT = 1400
+WIDTH = 260
+HEIGHT = 2000
 
 
 def main(argv):

@@ -592,7 +592,8 @@ proc preamp {x0 y0 {w_pair 8.455} {l_pair 0.66} {l_load 19.425} \
     set tail_right [expr {$tail_x0 + 5 * $column_pitch + $source_width}]
     set channel_n [expr {$tail_right + 0.6}]
     set channel_p [expr {$channel_n + 0.6}]
-    set width [expr {$channel_p + 0.115}]
+    # Leave room for the VDD line beside OUTP's channel
+    set width [expr {$channel_p + 0.965}]
 
     # ---- Load resistors ----
     # Ten segments in one row, columns c0 to c9 from the left. c0 and c9 are
@@ -770,57 +771,65 @@ proc preamp {x0 y0 {w_pair 8.455} {l_pair 0.66} {l_load 19.425} \
     preamp::rect metal1 [expr {$leg_tap(0) - 0.145}] $tail_y [expr {$leg_tap(3) + 0.145}] [expr {$tail_y + 0.29}]
 
     # ---- Input pair ----
-    # ABBA: fingers INP INN INN INP around drains OUTN OUTP OUTN, with a
-    # dummy island at each end, so both halves share one centroid.
+    # ABBA in two islands, fingers INP INN and INN INP, with a TAIL source in
+    # each island and a dummy island at each end, so both halves share one
+    # centroid. Drains from the left are OUTN OUTP and OUTP OUTN, so each
+    # output has two end drains of the same area and perimeter.
     set centre [expr {$tail_x0 + 2.5 * $column_pitch + $source_width / 2.0}]
-    set pair_width [expr {0.62 + 4 * $lp + 3 * 0.33}]
+    set half_width [expr {0.62 + 2 * $lp + 0.33}]
+    set pair_width [expr {2 * $half_width + 0.27}]
     set pair_left [expr {$centre - $pair_width / 2.0}]
+    set right_island [expr {$pair_left + $half_width + 0.27}]
     set dummy_width [expr {0.62 + $lp}]
     set out_n_low [expr {$switch_top + 1.44}]
     set out_p_low [expr {$switch_top + 1.84}]
     set pair_y [expr {$out_p_low + 0.23 + 1.17}]
     set pair_top [expr {$pair_y + $wp}]
     set route_y [expr {$switch_top + 1.45}]
-    set t [preamp::island n $pair_left $pair_y $lp $wp 4]
+    # Terminals from the left: OUTN TAIL OUTP, OUTP TAIL OUTN
+    set t [concat [preamp::island n $pair_left $pair_y $lp $wp 2] \
+        [preamp::island n $right_island $pair_y $lp $wp 2]]
     set left_dummy [preamp::island n [expr {$pair_left - 0.27 - $dummy_width}] $pair_y $lp $wp 1 0]
     set right_dummy [preamp::island n [expr {$pair_left + $pair_width + 0.27}] $pair_y $lp $wp 1 0]
     # Drains and sources under the pair: TAIL and OUTN on li1 buses
     set tail_bus [expr {$pair_y - 0.48}]
     set out_bus [expr {$pair_y - 0.92}]
-    foreach i {1 3} {
+    foreach i {1 4} {
         preamp::rect li [expr {[lindex $t $i] - 0.085}] $tail_bus [expr {[lindex $t $i] + 0.085}] $pair_y
     }
-    preamp::rect li [expr {[lindex $t 1] - 0.085}] $tail_bus [expr {[lindex $t 3] + 0.085}] [expr {$tail_bus + 0.25}]
+    preamp::rect li [expr {[lindex $t 1] - 0.085}] $tail_bus [expr {[lindex $t 4] + 0.085}] [expr {$tail_bus + 0.25}]
     preamp::rect li [expr {[lindex $t 0] - 0.085}] $out_bus [expr {[lindex $t 0] + 0.085}] $pair_y
-    preamp::rect li [expr {[lindex $t 4] - 0.085}] $out_n_low [expr {[lindex $t 4] + 0.085}] $pair_y
-    preamp::rect li [expr {[lindex $t 0] - 0.085}] $out_bus [expr {[lindex $t 4] + 0.085}] [expr {$out_bus + 0.25}]
+    preamp::rect li [expr {[lindex $t 5] - 0.085}] $out_n_low [expr {[lindex $t 5] + 0.085}] $pair_y
+    preamp::rect li [expr {[lindex $t 0] - 0.085}] $out_bus [expr {[lindex $t 5] + 0.085}] [expr {$out_bus + 0.25}]
+    # Join the OUTP drains on met1 across the gap between the islands
+    preamp::rect metal1 [expr {[lindex $t 2] - 0.115}] $pair_y [expr {[lindex $t 3] + 0.115}] [expr {$pair_y + 0.23}]
     # TAIL down to the tail bus, OUTP and OUTN across to the channel
     preamp::rect metal1 [expr {[lindex $t 1] - 0.115}] $tail_y [expr {[lindex $t 1] + 0.115}] $pair_y
-    preamp::rect metal1 [expr {[lindex $t 2] - 0.115}] $out_p_low [expr {[lindex $t 2] + 0.115}] $pair_y
-    preamp::rect metal1 [expr {[lindex $t 2] - 0.115}] $out_p_low [expr {$channel_p + 0.115}] [expr {$out_p_low + 0.23}]
-    preamp::mcon [lindex $t 4] [expr {$out_n_low + 0.03}]
-    preamp::rect metal1 [expr {[lindex $t 4] - 0.145}] $out_n_low [expr {$channel_n + 0.115}] [expr {$out_n_low + 0.23}]
+    preamp::rect metal1 [expr {$centre - 0.115}] $out_p_low [expr {$centre + 0.115}] $pair_y
+    preamp::rect metal1 [expr {$centre - 0.115}] $out_p_low [expr {$channel_p + 0.115}] [expr {$out_p_low + 0.23}]
+    preamp::mcon [lindex $t 5] [expr {$out_n_low + 0.03}]
+    preamp::rect metal1 [expr {[lindex $t 5] - 0.145}] $out_n_low [expr {$channel_n + 0.115}] [expr {$out_n_low + 0.23}]
     preamp::rect metal1 [expr {$channel_p - 0.115}] $out_p_y [expr {$channel_p + 0.115}] [expr {$out_p_low + 0.23}]
     preamp::rect metal1 [expr {$channel_n - 0.115}] $out_n_y [expr {$channel_n + 0.115}] [expr {$out_n_low + 0.23}]
     # Gates: INN fingers joined by a poly bar, INP fingers on a met1 bus
     set pad_y [expr {$pair_top + 0.13}]
     set gates {}
-    for {set i 0} {$i < 4} {incr i} {
-        set g [expr {$pair_left + 0.31 + $i * ($lp + 0.33)}]
+    foreach g [list [expr {$pair_left + 0.31}] [expr {$pair_left + 0.64 + $lp}] \
+                   [expr {$right_island + 0.31}] [expr {$right_island + 0.64 + $lp}]] {
         lappend gates [expr {$g + $lp / 2.0}]
         preamp::rect poly $g $pair_top [expr {$g + $lp}] [expr {$pad_y + 0.33}]
     }
     preamp::rect poly [expr {[lindex $gates 1] - $lp / 2.0}] $pad_y [expr {[lindex $gates 2] + $lp / 2.0}] [expr {$pad_y + 0.33}]
     preamp::gate_contact [lindex $gates 0] [expr {$pad_y + 0.08}] 1
     preamp::gate_contact [lindex $gates 3] [expr {$pad_y + 0.08}] 1
-    preamp::gate_contact [lindex $t 2] [expr {$pad_y + 0.08}] 0
+    preamp::gate_contact $centre [expr {$pad_y + 0.08}] 0
     set inp_y [expr {$pad_y + 0.02}]
     set inn_y [expr {$pad_y + 0.45}]
     set top [expr {$inn_y + 0.29 + 0.4}]
     preamp::rect metal1 [expr {[lindex $gates 0] - 0.145}] $inp_y [expr {[lindex $gates 3] + 0.145}] [expr {$inp_y + 0.29}]
-    preamp::rect li [expr {[lindex $t 2] - 0.085}] [expr {$pad_y + 0.08}] [expr {[lindex $t 2] + 0.085}] [expr {$inn_y + 0.31}]
-    preamp::rect viali [expr {[lindex $t 2] - 0.085}] [expr {$inn_y + 0.06}] [expr {[lindex $t 2] + 0.085}] [expr {$inn_y + 0.23}]
-    preamp::rect metal1 [expr {[lindex $t 2] - 0.145}] $inn_y [expr {[lindex $gates 3] + 0.115}] [expr {$inn_y + 0.29}]
+    preamp::rect li [expr {$centre - 0.085}] [expr {$pad_y + 0.08}] [expr {$centre + 0.085}] [expr {$inn_y + 0.31}]
+    preamp::rect viali [expr {$centre - 0.085}] [expr {$inn_y + 0.06}] [expr {$centre + 0.085}] [expr {$inn_y + 0.23}]
+    preamp::rect metal1 [expr {$centre - 0.145}] $inn_y [expr {[lindex $gates 3] + 0.115}] [expr {$inn_y + 0.29}]
     # Dummies: gate and both ends tied on li1, then down to the tail dummies
     foreach d [list $left_dummy $right_dummy] {
         set gx [expr {([lindex $d 0] + [lindex $d 1]) / 2.0}]
@@ -836,6 +845,24 @@ proc preamp {x0 y0 {w_pair 8.455} {l_pair 0.66} {l_load 19.425} \
     preamp::rect li [expr {$x_right - 0.085}] $route_y [expr {$x_right + 0.085}] $pair_y
     preamp::rect li [expr {min($x_right, $dummy_tap(5)) - 0.085}] $route_y [expr {max($x_right, $dummy_tap(5)) + 0.085}] [expr {$route_y + 0.17}]
     preamp::rect li [expr {$dummy_tap(5) - 0.085}] $switch_top [expr {$dummy_tap(5) + 0.085}] [expr {$route_y + 0.17}]
+
+    # ---- Output balance ----
+    # Mirror c9's VDD tie beside OUTN's channel with a VDD line beside OUTP's,
+    # fed in li under both channels. OUTP's load to VDD then matches OUTN's to
+    # VDD and to OUTN_2, N2's body beside OUTN's line, which the fast switch
+    # ties to VDD as c9's body beside OUTP's line is tied.
+    set mirror_x [expr {$channel_p + ($channel_n - $xc(9))}]
+    preamp::rect metal1 [expr {$mirror_x - 0.125}] [expr {$pad_high - 0.5}] [expr {$mirror_x + 0.125}] [expr {$vdd_y + 0.48}]
+    preamp::rect li [expr {$xc(9) - 0.085}] [expr {$vdd_y + 0.155}] [expr {$mirror_x + 0.085}] [expr {$vdd_y + 0.325}]
+    preamp::mcon $xc(9) [expr {$vdd_y + 0.155}]
+    preamp::mcon $mirror_x [expr {$vdd_y + 0.155}]
+    # Line OUTP's channel with li, which loads it to VSS as OUTN's li bus under
+    # the pair loads OUTN
+    set balance_length 18.0
+    set balance_bottom [expr {$out_p_y + 0.3}]
+    set balance_top [expr {$balance_bottom + $balance_length}]
+    preamp::rect li [expr {$channel_p - 0.085}] $balance_bottom [expr {$channel_p + 0.085}] $balance_top
+    preamp::mcon $channel_p [expr {$balance_top - 0.2}]
 
     # FAST_N met2 line from the switch gates to the top edge
     preamp::rect metal2 [expr {$axis - 0.16}] [expr {$fast_n_y - 0.05}] [expr {$axis + 0.16}] $top
@@ -1068,7 +1095,6 @@ proc latch_block {x0 y0} {
         # Tie the tail sources to VSS
         latch_rect $s locali 0.355 0.0 0.525 0.6
     }
-    latch_rect 1 metal1 -0.745 1.77 4.315 2.06
     # Join the tail to the input pair sources
     latch_rect 1 locali -0.085 1.6 0.085 2.9
 
@@ -1141,11 +1167,16 @@ proc latch_block {x0 y0} {
     latch_rect 1 polycont -0.085 7.445 0.085 7.615
     latch_rect 1 polycont -2.65 7.445 -2.48 7.615
     latch_rect 1 polycont 2.48 7.445 2.65 7.615
-    latch_rect 1 locali -2.73 7.435 3.335 7.625
-    latch_mcon 1 3.25 7.53
-    latch_rect 1 metal1 3.105 7.385 4.315 7.675
-    # Run SAE down the right side to the tail and out to the right edge
-    latch_rect 1 metal1 4.085 1.77 4.315 7.675
+    latch_rect 1 locali -3.335 7.435 3.335 7.625
+    # Run SAE down both sides to the tail, mirror images, so that the INP and
+    # INN lines see the same clock beside them
+    foreach s {-1 1} {
+        latch_mcon $s 3.25 7.53
+        latch_rect $s metal1 3.105 7.385 4.315 7.675
+        latch_rect $s metal1 4.085 1.77 4.315 7.675
+    }
+    latch_rect 1 metal1 -4.315 1.77 4.315 2.06
+    # Take SAE out to the right edge
     latch_rect 1 metal1 4.085 3.85 5.45 4.15
 
     # Join the two VDD rails down the left edge, in li under the VSS rail

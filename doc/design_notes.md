@@ -41,3 +41,51 @@ The split bench at ff put OUTP at 2.87 V, 0.89 V over VDD, at the start of cycle
 ## Latch term of the sizer's offset budget
 
 The sizer counted only the latch's input pair, and predicted 2.75 mV at tt in fast mode against 3.14 mV measured over 32 samples. Referring each cross-coupled pair to the latch input by its gm/ID alone, at the latch's metastable point, predicted 4.46 mV and rejected the design, because the 1.0/0.15 PMOS pair of 21.4 mV then counts in full. The cross-coupled pairs only take part once the latch outputs have fallen by a PMOS threshold, after the input pair has integrated the input, so the sizer now divides their terms by that integration gain, gm/ID of the input device times the PMOS threshold. It predicts 2.85 mV at tt in fast mode (doc/sizer_fast.txt, made by `make size-commit`).
+
+## Layout rules met while drawing the slice
+
+Each block was drawn alone first and checked with `signoff run --only drc,lvs,pex` in a scratch configuration, then assembled in layout/slice.tcl.
+
+| Block | What failed | Cause | Fix |
+|---|---|---|---|
+| bitcell | Magic's licon.9 with psdm.5a | The wordline's poly contact sat 0.21 um from the substrate tap, and the rule asks 0.235 um from any P diffusion, taps included | Everything above the VSS rail moved up 0.04 um, so the row pitch is 3.55 um, not 3.51 |
+| bitcell | poly.2 | A 0.025 um notch between the QB poly-contact pad and the 0.2 um PMOS gate | The wide part of the gate starts at the pad's top edge |
+| precharge, column_mux, write_driver | Wrong cell loaded | The kit's SRAM library on Magic's search path holds cells of the same names, and `load` opened them | Each cell is created in memory before it is loaded |
+| write_driver | LVS, W 2 against 4 | The stack devices grew in ip/write_driver.spice while the block was drawn | The stack width is an argument of the drawing procedure |
+| latch | li.1 | A tap's li ended 0.05 um off a source stub | The tap segment ends on the stub |
+| latch | licon.9 with psdm.5a | Reset-gate contacts sat 0.215 um from PMOS diffusion | The contacts and the top VDD rail moved up, the SR row's PMOS down |
+| latch | LVS, QDUMMY and DOUT open | After that move the li joining the driver drains stopped 0.08 um short | The li was extended |
+| preamp | Labels on the wrong shapes | After the resistor generator has run, Magic reads bare numbers in 0.005 um instead of 0.01 um | Every coordinate is given with the unit um |
+| preamp | li.3 and li.5 on the tap strip | The li ended flush with the contact and short of the last source strip | The li runs 0.08 um past the contacts and to the last column |
+| preamp | LVS, 12 NMOS against 10 | The end dummies of the tail row were tied only to each other, not to VSS, so LVS kept them | Each dummy's source end is tied to VSS |
+| slice | LVS, 125 nets against 123 | The met1 bridge from the clamp drains to the preamp outputs had zero width | The bridge spans both lines |
+| slice | Magic's licon.9 with psdm.5a | The clamp's poly contact sat 0.21 um from its P diffusion | The contact moved to 0.245 um |
+| slice | LVS could not find bitcell | With only the slice listed, signoff had no schematic for its subcircuits | The configurations list the slice's blocks with their schematics |
+
+## Macro deck's initial conditions missed the extracted slice
+
+The first macro run on the extracted slice stopped on an `.ic` syntax error (`signoff sim signoff/nagmira.toml macro --corner tt --at mode=1`). The extraction names a cell's storage node xcol0_r0_q, and signoff maps the schematic's xcol0_r0.q onto it only for a listed cell that the deck places itself. In the macro, power and standby decks every slice sits inside nagmira, so no name was mapped. The deck generator now writes the flattened names of the nets inside the slice, which the slice's top cell labels. The macro run then read all 64 bits at tt in fast mode on the extracted slices, in 13 min 23 s.
+
+## Systematic offset of the drawn sense amplifier
+
+With no mismatch, the offset bench gave +6.2 mV in fast mode and +4.9 mV in low-power mode on the first extracted slice, where the schematic gives about -0.3 mV (`signoff sim signoff/nagmira.toml offset --corner tt --at mode=0,1 --samples 0`). The extraction put 0.68 fF from SAE on OUTN against 0.08 fF on OUTP, because SAE ran down one side of the latch beside its INN line, and the preamp's input pair gave OUTN both end drains of its four fingers, 3.49 against 2.27 um2. SAE now runs down both sides of the latch as mirror images, the pair is two islands of two fingers that give each output the same drain area, and OUTP's wire gets the VDD and VSS neighbours that OUTN's has. OUTP and OUTN now carry 13.01 and 12.98 fF, and the same run gives -1.12 mV in fast mode and -0.93 mV in low-power mode. The rest is from the latch's cross-coupling lines, which cross at two heights and load OUTB 0.08 fF more than OUTA.
+
+## Split bench of the slice alone refused
+
+The first run of signoff/slice.toml used the macro's split bench, which holds the row decoder and the bias block, and the row bitline_split failed because those blocks have no layout (`signoff run signoff/slice.toml`). The slice's configuration now runs benches/slice_split.sp, which drives each wordline through a kit buf_12, about the decoder's output stage, and feeds VBN from a source through the bias block's output resistance. The split does not depend on the tail current.
+
+## Extracted wire loads against the estimates
+
+The extraction replaced the estimated wire loads inside the slice. The table sums every capacitor that `make extract` writes on each net, to ground and to its neighbours, for the balanced layout. Junction capacitance stays in the device's areas and is not in the table.
+
+| Net | Estimate | Extracted |
+|---|---|---|
+| Bitline BL0 | 44 fF | 8.98 fF |
+| Bitline BLB0 | 44 fF | 12.73 fF |
+| Sense line SL | 8 fF | 5.61 fF |
+| Sense line SLB | 8 fF | 5.59 fF |
+| Preamp output OUTP | 2 fF | 13.01 fF |
+| Preamp output OUTN | 2 fF | 12.98 fF |
+| Wordline WL0, one slice | 13 fF | 2.24 fF |
+
+The bitline estimate had been chosen to bring each bitline to about 55 fF with its cells' junctions, before any wire was drawn. The drawn bitlines run 57 um in met2, so the estimate was three to five times too high. BLB0 and BL1 carry more than BL0 and BLB1 because they are each other's neighbours in the middle of the slice, while BL0 and BLB1 run at the column's outer edges. The preamp outputs were six times the estimate, because each output runs the height of the preamp to the clamp and the latch input with supply rails beside it. The sense delay on the extracted slice still meets its limit at every corner. The slice's area is in the README.
