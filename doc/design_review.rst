@@ -34,7 +34,7 @@ Findings
      - serious
      - The gain falls at ss and fs, so the latch's share of the offset rises there.
      - The sizer evaluates both modes at every corner and rejects a pair that leaves saturation at ff, 1.98 V, 85 C.
-     - The sizer's tables in doc/ for both modes. A recorded offset run at ss and fs in both modes outside CI is not yet made.
+     - The sizer's tables in doc/ for both modes. The offset over 32 samples at ss, ff, sf and fs in both modes on the extracted slice, recorded outside CI by make offset-corners in doc/records/offset_corners.md. The worst sigma is 4.05 mV at ff in fast mode.
    * - R5
      - serious
      - Whole-macro transients may run 10 to 25 minutes each, and 13 of them gate sign-off.
@@ -114,7 +114,7 @@ The first cut was read as a whole, with a transient of the split bench, and gave
      - moderate
      - Extraction renames the nets inside the slice, so an initial condition or a probe on a cell node could miss it.
      - The slice's top cell labels the bitlines, every cell's storage nodes, the preamp outputs and the latch's nodes with their flattened names.
-     - The current benches print zero undecided cells on the extracted slice. The layout fault is caught by lvs.
+     - The power and standby benches print zero undecided cells on the extracted slice. The macro bench's first read after READY reads a word that only the initial conditions store, and it reads 64 bits at every corner in both modes.
    * - R18
      - moderate
      - At each read the preamp outputs rose over VDD when PRE_N fell, 0.89 V at ff in the split bench, because the latch's reset and the rising sense lines couple into them.

@@ -22,31 +22,54 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 ## Results
 
-Every figure below comes from the schematic with estimated junction areas and wire loads, simulated by `signoff` with the kit's models, because no block is drawn yet. The values come from the `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores, whose spec checks took 27 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The Netlist column says which netlist each figure comes from.
+
+The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
 | Row | Limit | Value | Where | Netlist | Command |
 |---|---|---|---|---|---|
-| function_tt | at least 64 bits | 64 | tt, both modes | schematic | `signoff sim signoff/nagmira.toml macro --corner tt` |
-| function | at least 64 bits | 64 | every corner, both modes | schematic | `signoff sim signoff/nagmira.toml macro` |
-| bitline_split | at least 100 mV | 1614 | sf, fast mode | schematic | `signoff sim signoff/nagmira.toml split` |
-| sense_delay_fast | at most 1.2 ns | 0.785 | ss | schematic | `signoff sim signoff/nagmira.toml sense --at mode=1` |
-| sense_delay_low | at most 4 ns | 0.812 | ss | schematic | `signoff sim signoff/nagmira.toml sense --at mode=0` |
-| sense_offset_fast | sigma at most 5 mV | 3.14 | tt, 32 samples | schematic | `signoff sim signoff/nagmira.toml offset --at mode=1` |
-| sense_offset_low | sigma at most 5 mV | 2.79 | tt, 32 samples | schematic | `signoff sim signoff/nagmira.toml offset --at mode=0` |
+| function_tt | at least 64 bits | 64 | tt, both modes | extracted slice | `signoff sim signoff/nagmira.toml macro --corner tt` |
+| function | at least 64 bits | 64 | every corner, both modes | extracted slice | `signoff sim signoff/nagmira.toml macro` |
+| bitline_split | at least 100 mV | 1509.4 | sf, fast mode | extracted slice | `signoff sim signoff/nagmira.toml split` |
+| sense_delay_fast | at most 1.2 ns | 0.886 | ss | extracted slice | `signoff sim signoff/nagmira.toml sense --at mode=1` |
+| sense_delay_low | at most 4 ns | 0.913 | ss | extracted slice | `signoff sim signoff/nagmira.toml sense --at mode=0` |
+| sense_offset_fast | sigma at most 5 mV | 3.63 | tt, 32 samples | extracted slice | `signoff sim signoff/nagmira.toml offset --at mode=1` |
+| sense_offset_low | sigma at most 5 mV | 3.24 | tt, 32 samples | extracted slice | `signoff sim signoff/nagmira.toml offset --at mode=0` |
 | read_snm | at least 100 mV | 307.7 | sf, worst of 32 samples | schematic | `signoff sim signoff/nagmira.toml snm` |
-| supply_current_fast | at most 1000 uA | 611.4 | tt | schematic | `signoff sim signoff/nagmira.toml power --at mode=1` |
-| supply_current_low (stretch) | at most 300 uA | 160.3 | tt | schematic | `signoff sim signoff/nagmira.toml power --at mode=0` |
-| standby_leakage (stretch) | at most 1 uA | 0.113 | ff | schematic | `signoff sim signoff/nagmira.toml standby` |
+| supply_current_fast | at most 1000 uA | 579.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=1` |
+| supply_current_low (stretch) | at most 300 uA | 152.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=0` |
+| standby_leakage (stretch) | at most 1 uA | 0.114 | ff | extracted slice | `signoff sim signoff/nagmira.toml standby` |
 | model_split | at most 15 % | not measured | | model not built | |
 | logic_bench | 0 failed checks | not measured | | model not built | |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml logic` |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | not measured | | flow not built | |
-| bias_settling (own) | at most 200 ns | 45.4 | sf, low-power mode | schematic | `signoff sim signoff/nagmira.toml bias` |
-| write_margin (own) | at least 20 % of VDD | 21.6 | fs, worst of 32 samples | schematic | `signoff sim signoff/nagmira.toml write` |
-| offset_repeat (own) | at most 0.1 mV | 0 | tt, 4 samples | schematic | `signoff sim signoff/nagmira.toml offset --at mode=1` |
+| bias_settling (own) | at most 60 ns | 45.4 | sf, low-power mode | schematic | `signoff sim signoff/nagmira.toml bias` |
+| preamp_overshoot (own) | at most 50 mV | 42.6 | ff, fast mode | extracted slice | `signoff sim signoff/nagmira.toml split` |
+| write_margin (own) | at least 20 % of VDD | 20.5 | fs, worst of 32 samples | extracted slice | `signoff sim signoff/nagmira.toml write` |
+| offset_repeat (own) | at most 0.1 mV | 0 | tt, 4 samples | extracted slice | `signoff sim signoff/nagmira.toml offset --at mode=1` |
 | review_mode_write, review_wake_mode, review_first_edge, review_ready_edge, access_timing (own) | 0 failures | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml sequence` |
 
-The 300-sample read SNM at sf and fs is in doc/records/snm_300.md (`make snm-300`). Its worst sample is 306.4 mV at sf, where the mean is 351.5 mV and the sigma 12.3 mV.
+The split bench also prints read_delay_ns, the time from SAE to DOUT at the levels that a read leaves on the sense lines, which no row judges. Its worst is 0.828 ns at ss in fast mode (`signoff sim signoff/nagmira.toml split`).
+
+The drawn slice has its own sign-off, `signoff run signoff/slice.toml`, which `.ci/run` runs before the macro's. It ended with SIGNOFF PASS in the same run.
+
+| Check or row | Limit | Value | Where |
+|---|---|---|---|
+| drc | no error in the kit's KLayout deck or Magic's full rules | 0 errors | slice |
+| lvs | netgen match with ip/slice.spice | match | slice |
+| pex | the extracted netlist that the benches simulate | 242.6 fF of wiring | slice |
+| bitline_split | at least 100 mV | 1338.9 mV | sf, fast mode, the extracted slice alone |
+| area_um2 | | 2229 | 15.8 by 140.9 um |
+
+Three records come from longer runs outside CI, each made by its make target on the netlists of the table above.
+
+| Record | Command | Result |
+|---|---|---|
+| doc/records/snm_300.md | `make snm-300` | Read SNM over 300 samples at sf and fs. The worst sample is 306.4 mV at sf, where the mean is 351.5 mV and the sigma 12.3 mV |
+| doc/records/crossings.md | `make crossings` | The short benches at five crossings of the supply, temperature and passive ranges. Every row it holds is met |
+| doc/records/offset_corners.md | `make offset-corners` | Offset sigma over 32 samples at ss, ff, sf and fs on the extracted slice. The worst is 4.05 mV at ff in fast mode and 3.68 mV at ff in low-power mode, within the 5 mV of the rows at tt |
+
+The records' status column reads "on the schematic" wherever a bench also holds blocks that are not drawn, such as the bias block and the kit's buffers. The 300-sample offset record of `make offset-300` is not made yet and stands on the pending list.
 
 ## Ports
 
@@ -74,7 +97,7 @@ An access takes four clock cycles. The first rising clock edge after RST_N is re
 | 2 | 1 | 0 | 0 | 0, then 1 on the falling edge | The latch senses the frozen split |
 | 3 | 1 | 0 | 0 | 1 | The latch and the SR latch hold DOUT. Sample DOUT at the end of this cycle |
 
-After EN rises, READY stays low for the wake-up while the bias line settles. The wake-up is 80 clocks in fast mode and 20 in low-power mode, 400 ns in both. VBN settles within 2 mV in at most 45.4 ns at any corner (`signoff sim signoff/nagmira.toml bias`), so the wake-up leaves a wide margin. A MODE change during the wake-up restarts the full count with the new mode's length.
+After EN rises, READY stays low for the wake-up while the bias line settles. The wake-up is 24 clocks in fast mode (120 ns) and 8 clocks in low-power mode (160 ns). VBN settles within 2 mV in at most 45.4 ns at the five corners (`signoff sim signoff/nagmira.toml bias`) and 50.9 ns at the crossing of ss and 85 C (`make crossings`), so the shorter wake-up is more than twice the worst settling. A MODE change during the wake-up restarts the full count with the new mode's length.
 
 A MODE change is taken at an access boundary. The access sampled together with the change is carried out in the old mode, and READY then falls for one idle access in which the new mode takes effect.
 
@@ -87,6 +110,9 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT` (default 
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog (iverilog, vvp) | the sequencer in d_cosim and the logic tests |
 | Yosys with read_slang | synthesis of the sequencer to sky130_fd_sc_hd |
+| Magic with the kit's sky130A tech files | drawing the slice, its DRC and its extraction |
+| netgen | LVS of the slice |
+| KLayout and its Python module | the kit's DRC deck and the layout plot |
 | Python 3 with NumPy and pytest | the sizer, the deck generator and the tests |
 | signoff | the project's sign-off |
 
@@ -97,11 +123,13 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the macro pattern on transistors with the sequencer in d_cosim. Defaults are MODE=fast and CORNER=tt. For example, `make sim MODE=low CORNER=ss VDD=1.62 TEMP=-40` |
-| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer and its netlist from source, runs the tests, then `signoff run signoff/nagmira.toml` |
+| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer, its netlist and the slice's layout from source, runs the tests, then `signoff run signoff/slice.toml` and `signoff run signoff/nagmira.toml` |
 
 An unknown MODE or CORNER stops `make sim` with an error that lists the valid names. The other targets are `make lut` (gm/ID tables at every corner into build/lut), `make size MODE=fast` or `MODE=low` (sizes the preamp into build/size and prints the sizer's table), `make size-commit` (rewrites ip/preamp.spice and the tables in doc/), `make rtl`, `make synth` and `make logic`.
 
-Three targets run sweeps that are too long for CI and write their results into doc/records/. `make snm-300` runs 300 SNM samples at sf and fs, `make offset-300` runs 300 offset samples in both modes at tt, and `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges. The crossing run met every row it holds (doc/records/crossings.md). The 300-sample offset record is not made yet.
+The layout has three targets. `make layout` runs layout/slice.tcl in Magic in batch and writes build/layout/slice.gds. `make extract` matches the layout to ip/slice.spice and writes the extracted netlist build/extracted/slice.spice. `make layout-png` plots the layout into doc/slice_layout.png. You can run `make layout extract` to do both in one step.
+
+Four targets run sweeps that are too long for CI and write their results into doc/records/. `make snm-300` runs 300 SNM samples at sf and fs, `make offset-300` runs 300 offset samples in both modes at tt, `make offset-corners` runs 32 offset samples in both modes at ss, ff, sf and fs, and `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges. Each takes JOBS (default 8) parallel runs.
 
 ## Design
 
@@ -115,31 +143,53 @@ The macro is the analog part in ip/ and the sequencer in rtl/. Each analog block
 | write_driver | ip/write_driver.spice | NMOS pull-downs on SL or SLB, gated by WDE and the registered data |
 | preamp | ip/preamp.spice | NMOS pair, four poly load segments per side, four tail legs with series mode switches (generated) |
 | latch | ip/latch.spice | StrongARM latch, NAND SR latch and DOUT driver |
-| sense_amp | ip/sense_amp.spice | Sense-line precharge, preamp and latch |
+| sense_amp | ip/sense_amp.spice | Sense-line precharge, preamp output clamps, preamp and latch |
 | slice | ip/slice.spice | Two columns, precharge, mux, sense amplifier and write driver |
 | row_decoder | ip/row_decoder.spice | Two 2-to-4 NAND predecoders and a NAND3 with WLE and a driver per row |
 | bias | ip/bias.spice | Poly reference into a switched diode, the tail gate line VBN |
 | nagmira | ip/nagmira.spice | Eight slices, decoder, bias and the buffers of the sequencer's outputs |
 | sequencer | rtl/sequencer.sv | Input registers, phase count, wake-up count, mode register, READY |
+| slice layout | layout/slice.tcl | The slice drawn in Magic from the kit's device generators, one procedure a block |
+
+The macro has no feedback amplifier and no self-biased block. The bias is a poly resistor into a switched diode, which has one operating point, and VBN is held at VSS while TAIL_ON is low. The bias bench starts VBN from 0 V at every corner in both modes and fails when VBN settles below 0.5 V (`signoff sim signoff/nagmira.toml bias`, row bias_settling).
 
 VBN is one static line. Every tail leg and the reference diode has an identical series switch, and a mode change only opens or closes switches, so it never disturbs VBN. In fast mode a PMOS switch shorts three of the four load segments, so the load drop and the latch's input common mode are the same in both modes.
 
 The sizer (sizer/) reads gm/ID tables of both devices at every corner over V_GS, V_DS, V_SB, L and W, and gives each preamp device a role. The pair's gm/ID comes from the gain target and its area from the offset budget through the kit's full mismatch expression. Tail legs and the reference diode sit at gm/ID 10 with L of 1 um. The headroom of the tails at ss, 1.62 V, -40 C and of the pair at ff, 1.98 V, 85 C are checked in both modes at every corner, and the sizer exits non-zero when a margin fails. Its tables for both modes are doc/sizer_fast.txt and doc/sizer_low.txt, made by `make size-commit`.
 
+### Layout
+
+The slice is 15.8 um wide and 140.9 um tall, 2229 um2. From the top, it holds the bitline precharge, the two columns of 16 cells, the column mux and the write driver, all at the cells' column pitch of 2.81 um, then the sense-line precharge, the preamp, the output clamps and the latch, which set the slice's width. The unselected column is drawn as well, so the mux carries its extracted load. The wordlines and the control lines run in met1 to the slice's left edge, the bitlines and sense lines run down in met2, and every supply piece is strapped to one of two met3 lines that run the slice's height.
+
+![Layout of the bit slice, from make layout-png](doc/slice_layout.png)
+
+The matched groups are drawn as the table gives. layout/slice.tcl says beside each group what it matches.
+
+| Group | Arrangement |
+|---|---|
+| Preamp input pair | ABBA in two islands of two fingers, a dummy island at each end, each output taking two end drains of equal area |
+| Preamp loads | Eight segments in the order PNNPPNNP between a dummy at each end, so both loads share one centroid, and the fast-mode shorts mirrored |
+| Tail legs | Four legs with their series switches as one row of translated copies, a dummy at each end |
+| Latch | Input pair, cross-coupled pairs and resets as mirror images about the latch's axis, tail on the axis, SAE run down both sides |
+| SR latch | The set and reset halves mirrored, with a dummy driver on Q that matches the DOUT driver on QB |
+
+The balanced layout leaves a systematic offset of -1.12 mV in fast mode and -0.93 mV in low-power mode at tt (`signoff sim signoff/nagmira.toml offset --corner tt --at mode=0,1 --samples 0`). The design notes give the extracted wire loads against the estimates that they replaced.
+
 The design review of the plan, with the test or run that covers each finding, is in doc/design_review.rst. Design failures with their causes and fixes are in doc/design_notes.md.
 
 ## Benches
 
-The benches are plain ngspice decks in benches/. The macro, power and standby decks are written by `python3 benches/make_decks.py write` and checked by its `check` subcommand. Signals and clocks reach the circuit through 200 ohm and 5 fF with 100 ps edges, and every sequencer output enters the analog part through a kit buffer. Every storage node and SR latch starts from an initial condition, and the current benches print nothing while any cell sits between 0.2 and 0.8 VDD.
+The benches are plain ngspice decks in benches/. Every bench that places the slice simulates its extracted netlist, which signoff substitutes for ip/slice.spice. The macro, power and standby decks are written by `python3 benches/make_decks.py write` and checked by its `check` subcommand. Signals and clocks reach the circuit through 200 ohm and 5 fF with 100 ps edges, and every sequencer output enters the analog part through a kit buffer. Every storage node and SR latch starts from an initial condition, and the current benches print nothing while any cell sits between 0.2 and 0.8 VDD.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | macro | nagmira with the sequencer in d_cosim | bits_ok, ready_errors, mode_change_errors |
 | power | nagmira with the synthesised sequencer at transistor level, reads and writes alternating | idd_ua, undecided_cells, min_cell_split_mv |
 | standby | as power, EN low and the clock stopped | idd_ua |
-| split | one slice, wordline and controls from kit buffers | split_mv, t100_ns |
+| split | one slice, wordline from the row decoder, controls from kit buffers | split_mv, t100_ns, overshoot_mv, read_delay_ns |
+| slice_split | the slice alone, each wordline from a kit buf_12, VBN from a source behind the bias block's output resistance | as split |
 | sense | one slice with both columns off, 20 mV of either sign on SL and SLB | delay_ns |
-| offset | as sense, bisection of the input by `alter` on the source, run twice on one sample | offset_mv, repeat_mv |
+| offset | as sense, bisection of the input by `alter` on the source from a stored 0 and from a stored 1, the worse taken | offset_mv, repeat_mv |
 | snm | one cell, both lobes of the read butterfly | snm_mv |
 | bias | bias block with the VBN load of eight slices | settle_ns |
 | write | one slice writing through the mux at a slow ramp | margin_pct |
@@ -167,4 +217,4 @@ The power bench in fast mode is the only run over 10 minutes. It simulates the s
 
 ## Open items
 
-The list in signoff/pending holds every row that is not met yet and every part of the specification that is not built yet. The main ones are the drawn slice, the real-number model with its bench, the sequencer's OpenROAD flow, the datasheet and the planted faults.
+The list in signoff/pending holds every row that is not met yet and every part of the specification that is not built yet, and every sign-off run prints it. It holds the real-number model with its bench and its planted fault, the sequencer's self-checking bench and its planted fault, the sequencer's OpenROAD flow and its three rows, the datasheet, the replica-bitline sense enable and the 300-sample offset record. The row decoder, the bias block and the buffers are not drawn.
