@@ -24,7 +24,7 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The Netlist column says which netlist each figure comes from.
 
-The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores, which ended with SIGNOFF OPEN, every failed item being on the pending list. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
 | Row | Limit | Value | Where | Netlist | Command |
 |---|---|---|---|---|---|
@@ -198,22 +198,23 @@ The benches are plain ngspice decks in benches/. Every bench that places the sli
 
 ### Run time
 
-The table gives the wall time of one run of each bench at ss on this 8-core machine, with other runs sharing it. The macro, split, sense, snm and bias times come from the sign-off run of `.ci/run` on a clean clone, read from the times of its run folders. The power, standby, offset and write times come from `signoff sim signoff/nagmira.toml BENCH --corner ss`, with `--samples 2` for offset and write and `--at mode=0` or `--at mode=1` where the bench has a mode. The logic benches run in Icarus and have no corner.
+The table gives the wall time of each run in the sign-off runs of one `.ci/run` on a clean clone of this 8-core machine, read from the times of its run folders, with up to eight runs sharing the machine. Where a bench runs at several corners, the range covers them all. The logic benches run in Icarus and have no corner.
 
 | Bench | Fast mode | Low-power mode | Runs in CI |
 |---|---|---|---|
-| macro | 7 min 35 s | 6 min 48 s | 10, every corner in both modes |
-| power | 10 min 48 s | 9 min 34 s | 2, at tt |
-| standby | 1 min 53 s | | 1, at ff |
-| split | 24 s | | 5 |
-| sense | 10 s | 10 s | 10 |
-| offset | 54 to 64 s a sample | 66 to 74 s a sample | 68 samples at tt |
+| macro | 6 min 45 s to 8 min 36 s | 7 min 43 s to 9 min 40 s | 10, every corner in both modes |
+| power | 6 min 55 s | 8 min 10 s | 2, at tt |
+| standby | 3 min 45 s | | 1, at ff |
+| split | 32 to 42 s | | 5 |
+| slice_split | 42 to 55 s | | 5, in the slice's sign-off |
+| sense | 13 to 14 s | 11 to 14 s | 10 |
+| offset | 30 to 42 s a sample | 25 to 51 s a sample | 68 samples at tt |
 | snm | under 1 s a sample | | 160 samples |
-| bias | 5 s | 5 s | 10 |
-| write | 46 to 52 s a sample | | 32 samples at fs |
+| bias | 5 to 7 s | 5 to 8 s | 10 |
+| write | 42 to 72 s a sample | | 32 samples at fs |
 | logic, sequence | about 1 s | | 1 each |
 
-The power bench in fast mode is the only run over 10 minutes. It simulates the synthesised sequencer at transistor level at 200 MHz through the whole 400 ns wake-up, which takes 60% of its simulated time. The whole of `.ci/run` on a clean clone, with the tables, the sizer and the tests built first, took 30 minutes of wall time and 2.9 hours of CPU time.
+The whole of `.ci/run` on that clean clone took 28 min 4 s of wall time and 3.0 hours of CPU time. The tables, the sizer, the sequencer, the layout and the tests took the first 3 minutes, the slice's sign-off about 1 minute with its DRC, LVS and extraction in 5 s, and the macro's spec checks 23 min 52 s. The whole-macro runs set the length of CI, as ten of them run on eight extracted slices.
 
 ## Open items
 
