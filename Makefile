@@ -90,6 +90,12 @@ test: all
 	signoff run signoff/slice.toml
 	signoff run signoff/nagmira.toml
 
+# Write an offset record from its run
+define offset_record
+	$(PYTHON) benches/offset_sigmas.py $(1)/spec/values.csv sense_offset_fast --command "$(2)" > $(1)/sigmas.md
+	{ cat $(1)/sigmas.md; echo; echo "The sign-off table of the same run follows. The run sets the mode of every sample, so each offset row there judges the runs of both modes."; echo; cat $(1)/spec/table.md; } > $(3)
+endef
+
 # Record the 300-sample mismatch runs outside CI
 snm-300:
 	signoff sim -j $(JOBS) signoff/nagmira.toml snm --corner sf,fs --samples 300 --out build/records/snm300
@@ -97,14 +103,12 @@ snm-300:
 
 offset-300:
 	signoff sim -j $(JOBS) signoff/nagmira.toml offset --corner tt --at mode=0,1 --samples 300 --out build/records/offset300
-	$(PYTHON) benches/offset_sigmas.py build/records/offset300/spec/values.csv sense_offset_fast --command "make offset-300" > build/records/offset300/sigmas.md
-	{ cat build/records/offset300/sigmas.md; echo; echo "The sign-off table of the same run follows. The run sets the mode of every sample, so each offset row there judges the runs of both modes."; echo; cat build/records/offset300/spec/table.md; } > doc/records/offset_300.md
+	$(call offset_record,build/records/offset300,make offset-300,doc/records/offset_300.md)
 
 # Record the 32-sample offset at the other corners outside CI
 offset-corners:
 	signoff sim -j $(JOBS) signoff/nagmira.toml offset --corner ss,ff,sf,fs --at mode=0,1 --samples 32 --out build/records/offset_corners
-	$(PYTHON) benches/offset_sigmas.py build/records/offset_corners/spec/values.csv sense_offset_fast --command "make offset-corners" > build/records/offset_corners/sigmas.md
-	{ cat build/records/offset_corners/sigmas.md; echo; echo "The sign-off table of the same run follows. The run sets the mode of every sample, so each offset row there judges the runs of both modes."; echo; cat build/records/offset_corners/spec/table.md; } > doc/records/offset_corners.md
+	$(call offset_record,build/records/offset_corners,make offset-corners,doc/records/offset_corners.md)
 
 # Run the short benches once at the crossings of the specification's ranges
 CROSSINGS := ss_hot,ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high

@@ -2,10 +2,10 @@
 """Offset sigma by corner and mode from a signoff values table"""
 
 import argparse
-import csv
-import math
 import re
 import sys
+
+from sample_stats import read_values
 
 WHERE = re.compile(r"^(\w+) mode=([-0-9.]+), sigma of (\d+) samples$")
 MODES = {1.0: "fast", 0.0: "low"}
@@ -14,26 +14,11 @@ MODES = {1.0: "fast", 0.0: "low"}
 def read_sigmas(path, row):
     """Return {corner: {mode name: (samples, sigma)}} for one row."""
     table = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: no row, where and value columns")
-        for number, record in enumerate(reader, start=2):
-            if record["row"] != row:
-                continue
-            match = WHERE.match(record["where"].strip())
-            if not match:
-                raise ValueError(f"{path}:{number}: cannot read where '{record['where']}'")
-            mode = float(match.group(2))
-            if mode not in MODES:
-                raise ValueError(f"{path}:{number}: mode {match.group(2)} is neither 1 nor 0")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}:{number}: value '{record['value']}' is not a number")
-            if not math.isfinite(value):
-                raise ValueError(f"{path}:{number}: value is not finite")
-            table.setdefault(match.group(1), {})[MODES[mode]] = (int(match.group(3)), value)
+    for number, match, value in read_values(path, row, WHERE):
+        mode = float(match.group(2))
+        if mode not in MODES:
+            raise ValueError(f"{path}:{number}: mode {match.group(2)} is neither 1 nor 0")
+        table.setdefault(match.group(1), {})[MODES[mode]] = (int(match.group(3)), value)
     if not table:
         raise ValueError(f"{path}: no sigma of row {row}")
     return table

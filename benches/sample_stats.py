@@ -10,9 +10,8 @@ import sys
 WHERE = re.compile(r"^(\w+)(?: mode=([-0-9.]+))? sample (\d+)$")
 
 
-def read_samples(path, row):
-    """Return the sampled values of one row, grouped by corner and mode."""
-    groups = {}
+def read_values(path, row, where_pattern):
+    """Yield (line number, where match, value) for each line of one row."""
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -20,7 +19,7 @@ def read_samples(path, row):
         for number, record in enumerate(reader, start=2):
             if record["row"] != row:
                 continue
-            match = WHERE.match(record["where"].strip())
+            match = where_pattern.match(record["where"].strip())
             if not match:
                 raise ValueError(f"{path}:{number}: cannot read where '{record['where']}'")
             try:
@@ -29,9 +28,16 @@ def read_samples(path, row):
                 raise ValueError(f"{path}:{number}: value '{record['value']}' is not a number")
             if not math.isfinite(value):
                 raise ValueError(f"{path}:{number}: value is not finite")
-            corner, mode = match.group(1), match.group(2)
-            key = corner if mode is None else f"{corner} mode={float(mode):g}"
-            groups.setdefault(key, []).append(value)
+            yield number, match, value
+
+
+def read_samples(path, row):
+    """Return the sampled values of one row, grouped by corner and mode."""
+    groups = {}
+    for _, match, value in read_values(path, row, WHERE):
+        corner, mode = match.group(1), match.group(2)
+        key = corner if mode is None else f"{corner} mode={float(mode):g}"
+        groups.setdefault(key, []).append(value)
     if not groups:
         raise ValueError(f"{path}: no samples of row {row}")
     return groups

@@ -1,4 +1,4 @@
-"""Tests of the mismatch sample statistics"""
+"""Tests of the mismatch sample statistics and the offset sigma record"""
 
 import math
 import pathlib
@@ -7,6 +7,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import offset_sigmas  # noqa: E402
 import sample_stats  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -77,3 +78,25 @@ def test_single_sample_has_no_sigma():
     print("sample_stats: one sample gives no sigma")
     with pytest.raises(ValueError):
         sample_stats.statistics([1.0])
+
+
+def test_offset_modes_stay_apart(tmp_path):
+    print("offset_sigmas: each corner keeps its fast and low-power sigma")
+    path = write(tmp_path, 'sense_offset_fast,"ss mode=1.0, sigma of 32 samples",3.5,mV,schematic\n'
+                           'sense_offset_fast,"ss mode=0.0, sigma of 32 samples",2.5,mV,schematic\n'
+                           'sense_offset_low,"ss mode=1.0, sigma of 32 samples",9.0,mV,schematic\n')
+    assert offset_sigmas.read_sigmas(path, "sense_offset_fast") == {"ss": {"fast": (32, 3.5), "low": (32, 2.5)}}
+
+
+def test_offset_missing_mode_fails(tmp_path, capsys):
+    print("offset_sigmas: a corner with one mode only gives a non-zero exit")
+    path = write(tmp_path, 'sense_offset_fast,"ff mode=1.0, sigma of 32 samples",4.0,mV,schematic\n')
+    assert offset_sigmas.main([str(path), "sense_offset_fast", "--command", "test"]) == 1
+    assert "has no low mode" in capsys.readouterr().err
+
+
+def test_offset_sample_line_fails(tmp_path, capsys):
+    print("offset_sigmas: a single sample in place of a sigma gives a non-zero exit")
+    path = write(tmp_path, "sense_offset_fast,ff sample 1,4.0,mV,schematic\n")
+    assert offset_sigmas.main([str(path), "sense_offset_fast", "--command", "test"]) == 1
+    assert "cannot read where" in capsys.readouterr().err
