@@ -67,7 +67,7 @@ Three records come from longer runs outside CI, each made by its make target on 
 |---|---|---|
 | doc/records/snm_300.md | `make snm-300` | Read SNM over 300 samples at sf and fs. The worst sample is 306.4 mV at sf, where the mean is 351.5 mV and the sigma 12.3 mV |
 | doc/records/crossings.md | `make crossings` | The short benches at five crossings of the supply, temperature and passive ranges. Every row it holds is met |
-| doc/records/offset_corners.md | `make offset-corners` | Offset sigma over 32 samples at ss, ff, sf and fs on the extracted slice. The worst is 4.05 mV at ff in fast mode and 3.68 mV at ff in low-power mode, within the 5 mV of the rows at tt |
+| doc/records/offset_corners.md | `make offset-corners` | Offset sigma over 32 samples at ss, ff, sf and fs on the extracted slice. The worst is 4.05 mV at ff in fast mode and 3.68 mV at ff in low-power mode, within the 5 mV of the rows at tt. The run also repeats every search for the row offset_repeat, which doubles its time |
 
 The records' status column reads "on the schematic" wherever a bench also holds blocks that are not drawn, such as the bias block and the kit's buffers. The 300-sample offset record of `make offset-300` is not made yet and stands on the pending list.
 
@@ -159,7 +159,7 @@ The sizer (sizer/) reads gm/ID tables of both devices at every corner over V_GS,
 
 ### Layout
 
-The slice is 15.8 um wide and 140.9 um tall, 2229 um2. From the top, it holds the bitline precharge, the two columns of 16 cells, the column mux and the write driver, all at the cells' column pitch of 2.81 um, then the sense-line precharge, the preamp, the output clamps and the latch, which set the slice's width. The unselected column is drawn as well, so the mux carries its extracted load. The wordlines and the control lines run in met1 to the slice's left edge, the bitlines and sense lines run down in met2, and every supply piece is strapped to one of two met3 lines that run the slice's height.
+The slice is 15.8 um wide and 140.9 um tall, 2229 um2 (the area_um2 figure of `signoff run signoff/slice.toml`). From the top, it holds the bitline precharge, the two columns of 16 cells, the column mux and the write driver, all at the cells' column pitch of 2.81 um, then the sense-line precharge, the preamp, the output clamps and the latch, which set the slice's width. The unselected column is drawn as well, so the mux carries its extracted load. The wordlines and the control lines run in met1 to the slice's left edge, the bitlines and sense lines run down in met2, and every supply piece is strapped to one of two met3 lines that run the slice's height.
 
 ![Layout of the bit slice, from make layout-png](doc/slice_layout.png)
 

@@ -88,12 +88,16 @@ The extraction replaced the estimated wire loads inside the slice. The table sum
 | Preamp output OUTN | 2 fF | 12.98 fF |
 | Wordline WL0, one slice | 13 fF | 2.24 fF |
 
-The bitline estimate had been chosen to bring each bitline to about 55 fF with its cells' junctions, before any wire was drawn. The drawn bitlines run 57 um in met2, so the estimate was three to five times too high. BLB0 and BL1 carry more than BL0 and BLB1 because they are each other's neighbours in the middle of the slice, while BL0 and BLB1 run at the column's outer edges. The preamp outputs were six times the estimate, because each output runs the height of the preamp to the clamp and the latch input with supply rails beside it. The sense delay on the extracted slice still meets its limit at every corner. The slice's area is in the README.
+The bitline estimate had been chosen to bring each bitline to about 55 fF with its cells' junctions, before any wire was drawn. The drawn bitlines run 57 um in met2, so the estimate was three to five times too high. BLB0 and BL1 carry more than BL0 and BLB1 because they are each other's neighbours in the middle of the slice, while BL0 and BLB1 run at the column's outer edges. The preamp outputs were six times the estimate, because each output runs the height of the preamp to the clamp and the latch input with supply rails beside it. The sense delay on the extracted slice still meets its limit at every corner (`signoff sim signoff/nagmira.toml sense`, 0.886 ns fast and 0.913 ns low at ss). The slice's area is in the README.
 
 ## Whole-macro runs slower on the extracted slices
 
-The macro run on eight extracted slices took 13 min 23 s at tt in fast mode, against its time-out of 15 minutes, and CI runs it ten times (`signoff sim signoff/nagmira.toml macro --corner tt --at mode=1`). ngspice takes the print step as its largest time step when none is given, and the macro, power and standby decks printed every 100 ps in fast mode and 400 ps in low-power mode, far finer than any edge that the decks measure needs. The deck generator now writes 500 ps and 2 ns. ngspice still stops at every source breakpoint and keeps every point it computes, so the edges are resolved as before. In the sign-off run of `signoff run signoff/nagmira.toml` on all 8 cores the macro runs then took 6 min 25 s to 8 min 26 s each, and every corner read all 64 bits in both modes.
+The macro run on eight extracted slices took 13 min 23 s at tt in fast mode, against its time-out of 15 minutes, and CI runs it ten times (`signoff sim signoff/nagmira.toml macro --corner tt --at mode=1`). ngspice takes the print step as its largest time step when none is given, and the macro, power and standby decks printed every 100 ps in fast mode and 400 ps in low-power mode, far finer than any edge that the decks measure needs. The deck generator now writes 500 ps and 2 ns. ngspice still stops at every source breakpoint and keeps every point it computes, so the edges are resolved as before. In the sign-off run `signoff run signoff/nagmira.toml` of one clean-clone `.ci/run` on all 8 cores the macro runs then took 6 min 45 s to 9 min 40 s each, and every corner read all 64 bits in both modes.
 
 ## Offset at ff over the plan's corner budget
 
 The plan budgets 4.0 mV of offset sigma at every corner, and the extracted slice gives 4.05 mV at ff in fast mode over 32 samples (`make offset-corners`, doc/records/offset_corners.md). Each search from a stored 0 or a stored 1 alone gives 3.52 and 3.46 mV there, but the SR latch's hysteresis is 1.4 to 2.2 mV at ff, 85 C, against under 1.1 mV at the other corners, and the bench takes the worse of the two searches, so the spread grows by about half the hysteresis. The specification's limit of 5 mV holds at tt, where the slice gives 3.63 mV, and every corner stays under it. The budget is the plan's and not a limit of the specification, so the design is left as it is, and the miss stays in this note and the record.
+
+## Offset record that mixed the two modes
+
+The first record of `make offset-corners` was the sign-off table of its run alone, and it gave both offset rows the same worst figure, 4.05 mV at ff in fast mode. The run sets the mode of every sample with `--at mode=0,1`, which overrides each row's own mode, so each row judged the runs of both modes. The record now starts with a table written by benches/offset_sigmas.py from the run's values, one sigma for each corner and mode, and `make offset-300` writes its record the same way. The same override makes the run repeat the search on all 32 samples at every corner for the row offset_repeat, which doubles its time to 44 minutes on 8 cores. The repeated searches all agreed to 0 mV, and the run is left as it is.
