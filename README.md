@@ -202,19 +202,19 @@ The table gives the wall time of each run in the sign-off runs of one `.ci/run` 
 
 | Bench | Fast mode | Low-power mode | Runs in CI |
 |---|---|---|---|
-| macro | 6 min 45 s to 8 min 36 s | 7 min 43 s to 9 min 40 s | 10, every corner in both modes |
-| power | 6 min 55 s | 8 min 10 s | 2, at tt |
-| standby | 3 min 45 s | | 1, at ff |
-| split | 32 to 42 s | | 5 |
-| slice_split | 42 to 55 s | | 5, in the slice's sign-off |
-| sense | 13 to 14 s | 11 to 14 s | 10 |
-| offset | 30 to 42 s a sample | 25 to 51 s a sample | 68 samples at tt |
+| macro | 6 min 38 s to 7 min 49 s | 7 min 41 s to 8 min 31 s | 10, every corner in both modes |
+| power | 6 min 4 s | 7 min 47 s | 2, at tt |
+| standby | 4 min 14 s | | 1, at ff |
+| split | 31 to 41 s | | 5 |
+| slice_split | 38 to 44 s | | 5, in the slice's sign-off |
+| sense | 12 to 15 s | 12 to 16 s | 10 |
+| offset | 20 to 38 s a sample | 23 to 52 s a sample | 68 samples at tt |
 | snm | under 1 s a sample | | 160 samples |
-| bias | 5 to 7 s | 5 to 8 s | 10 |
-| write | 42 to 72 s a sample | | 32 samples at fs |
+| bias | 6 to 7 s | 4 to 7 s | 10 |
+| write | 34 to 62 s a sample | | 32 samples at fs |
 | logic, sequence | about 1 s | | 1 each |
 
-The whole of `.ci/run` on that clean clone took 28 min 4 s of wall time and 3.0 hours of CPU time. The tables, the sizer, the sequencer, the layout and the tests took the first 3 minutes, the slice's sign-off about 1 minute with its DRC, LVS and extraction in 5 s, and the macro's spec checks 23 min 52 s. The whole-macro runs set the length of CI, as ten of them run on eight extracted slices.
+The whole of `.ci/run` on that clean clone took 26 min 24 s of wall time and 2.9 hours of CPU time. The tables, the sizer, the sequencer, the layout and the tests took the first 3 minutes, the slice's sign-off about 1 minute with its DRC, LVS and extraction in 5 s, and the macro's spec checks 22 min 14 s. The whole-macro runs set the length of CI, as ten of them run on eight extracted slices.
 
 ## Open items
 

@@ -92,7 +92,7 @@ The bitline estimate had been chosen to bring each bitline to about 55 fF with i
 
 ## Whole-macro runs slower on the extracted slices
 
-The macro run on eight extracted slices took 13 min 23 s at tt in fast mode, against its time-out of 15 minutes, and CI runs it ten times (`signoff sim signoff/nagmira.toml macro --corner tt --at mode=1`). ngspice takes the print step as its largest time step when none is given, and the macro, power and standby decks printed every 100 ps in fast mode and 400 ps in low-power mode, far finer than any edge that the decks measure needs. The deck generator now writes 500 ps and 2 ns. ngspice still stops at every source breakpoint and keeps every point it computes, so the edges are resolved as before. In the sign-off run `signoff run signoff/nagmira.toml` of one clean-clone `.ci/run` on all 8 cores the macro runs then took 6 min 45 s to 9 min 40 s each, and every corner read all 64 bits in both modes.
+The macro run on eight extracted slices took 13 min 23 s at tt in fast mode, against its time-out of 15 minutes, and CI runs it ten times (`signoff sim signoff/nagmira.toml macro --corner tt --at mode=1`). ngspice takes the print step as its largest time step when none is given, and the macro, power and standby decks printed every 100 ps in fast mode and 400 ps in low-power mode, far finer than any edge that the decks measure needs. The deck generator now writes 500 ps and 2 ns. ngspice still stops at every source breakpoint and keeps every point it computes, so the edges are resolved as before. In the sign-off run `signoff run signoff/nagmira.toml` of one clean-clone `.ci/run` on all 8 cores the macro runs then took 6 min 38 s to 8 min 31 s each, and every corner read all 64 bits in both modes.
 
 ## Offset at ff over the plan's corner budget
 
