@@ -54,17 +54,17 @@ Findings
      - moderate
      - DOUT sampled before SAE reads the previous word.
      - DOUT is valid from SAE plus the sense delay until the next read's SAE, and benches sample it at the end of cycle 3.
-     - Bench macro at ss in low-power mode. The check in the logic bench is not yet built.
+     - Bench macro at ss in low-power mode. The logic bench around the model, tests/logic/model_tb.sv (row logic_bench), checks every DOUT at the end of cycle 3 and that DOUT holds until the next read's SAE.
    * - R9
      - moderate
      - Inputs changing on the sampling edge race in d_cosim.
      - Inputs are sampled on the edge that starts cycle 0, and benches change them on the falling edge in cycle 3.
-     - Sources of bench macro. The flow's input path report is not yet built.
+     - Sources of bench macro. The flow (rows flow_setup_slack and flow_hold_slack) launches every input on the falling edge with a delay of 0 to 0.5 ns, which the README's timing section states.
    * - R10
      - moderate
      - The split at SAE is full rail everywhere, so a model that prints VDD would pass.
      - The model is compared along the discharge. The split bench also prints t100_ns.
-     - Bench split prints t100_ns. The model bench is not yet built.
+     - Bench split prints t100_ns. The model bench (row model_split) compares the bitline and sense-line splits at 0.1, 0.2, 0.5 and 1 ns after the wordline and at SAE at every corner. The planted fault access_width fails row read_snm and moves the model's split at 0.2 ns and its t100, recorded by make fault-model in doc/records/fault_model.md.
    * - R11
      - moderate
      - Standby at ff, 85 C may exceed 1 uA with the periphery.
@@ -150,7 +150,7 @@ Cases of the second reading
    * - C1
      - A write presented with a MODE change while READY is 1 can be dropped, or run in a mode the user did not expect.
      - The access sampled with a MODE change is carried out in the old mode. READY then falls for one idle access, in which the new mode takes effect.
-     - Bench sequence (row review_mode_write). The logic bench around the model is not yet built.
+     - Bench sequence (row review_mode_write). The logic bench around the model changes MODE in the same access as a read and as a write, in both directions (row logic_bench).
    * - C2
      - A MODE change during wake-up lets READY rise before VBN has settled.
      - Any MODE change before the wake-up ends restarts the full count with the new mode's length. EN and MODE sampled together load the count from the sampled MODE.

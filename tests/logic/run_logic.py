@@ -13,6 +13,10 @@ RTL = ROOT / "rtl" / "sequencer.sv"
 NETLIST = ROOT / "build" / "synth" / "sequencer.v"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
+# The array model at the typical corner's parameters, written by make model CORNER=tt
+MODEL_SOURCES = [ROOT / "model" / "nagmira_array.sv", ROOT / "model" / "nagmira.sv"]
+MODEL_PARAMS = ROOT / "build" / "model" / "tt"
+
 # Figures each testbench must print
 TESTS = {
     "reset": ("reset_tb.sv", ["unknown_outputs"]),
@@ -20,7 +24,11 @@ TESTS = {
         "timing_failures", "idle_failures", "standby_failures", "mode_write_failures",
         "wake_mode_failures", "first_edge_failures", "ready_edge_failures", "failures", "checks",
     ]),
+    "model": ("model_tb.sv", ["failures", "checks"]),
 }
+
+# Tests that drive the array model
+MODEL_TESTS = {"model"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+)\s*$")
 
@@ -36,11 +44,25 @@ def design_sources(netlist):
                      str(NETLIST)]
 
 
+def model_sources():
+    """Return the include option and the sources of the array model, or stop if it is not built."""
+    params = MODEL_PARAMS / "nagmira_params.svh"
+    if not params.is_file():
+        sys.exit(f"run_logic: {params} is missing, run make model CORNER=tt first")
+    missing = [str(path) for path in MODEL_SOURCES if not path.is_file()]
+    if missing:
+        sys.exit(f"run_logic: the model source {', '.join(missing)} is missing")
+    return [f"-I{MODEL_PARAMS}"], [str(path) for path in MODEL_SOURCES]
+
+
 def run_test(name, work, netlist):
     """Compile and run one testbench, print its figures and return them."""
     bench, expected = TESTS[name]
     defines, sources = design_sources(netlist)
-    image = work / f"{name}.vvp"
+    if name in MODEL_TESTS:
+        includes, extra = model_sources()
+        defines, sources = defines + includes, sources + extra
+    image = work / (f"{name}_netlist.vvp" if netlist else f"{name}.vvp")
     compile_command = ["iverilog", "-g2012", *defines, "-o", str(image), *sources,
                        str(ROOT / "tests" / "logic" / bench)]
     print(f"run_logic: compiling {bench}" + (" against the netlist" if netlist else ""), flush=True)
@@ -51,13 +73,14 @@ def run_test(name, work, netlist):
 
     print(f"run_logic: running {bench}", flush=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    image.with_suffix(".log").write_text(result.stdout + result.stderr)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-        elif line.startswith("FAIL") or line.startswith("case") or "READY rose" in line:
+        elif (line.startswith("FAIL") or line.startswith("case") or "READY rose" in line
+              or line.startswith("model_tb")):
             print(f"  {line.strip()}", flush=True)
     if result.returncode != 0:
         print(result.stderr, flush=True)

@@ -22,7 +22,7 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 ## Results
 
-The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The Netlist column says which netlist each figure comes from.
+The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The real-number model is compared with the extracted slice's transistors, the sequencer's benches run in Icarus, and the flow rows come from the routed sequencer. The Netlist column says which netlist each figure comes from. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its limit, corner, netlist and command, with the timing, the area and plots.
 
 The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores, which ended with SIGNOFF OPEN, every failed item being on the pending list. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
@@ -39,10 +39,12 @@ The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on 
 | supply_current_fast | at most 1000 uA | 579.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=1` |
 | supply_current_low (stretch) | at most 300 uA | 152.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=0` |
 | standby_leakage (stretch) | at most 1 uA | 0.114 | ff | extracted slice | `signoff sim signoff/nagmira.toml standby` |
-| model_split | at most 15 % | not measured | | model not built | |
-| logic_bench | 0 failed checks | not measured | | model not built | |
+| model_split | at most 15 % | 12.6 | ss, fast mode | model against the extracted slice | `signoff sim signoff/nagmira.toml model` |
+| logic_bench | 0 failed checks | 0 | Icarus, 1,330 checks | RTL and netlist with the model at tt | `signoff sim signoff/nagmira.toml logic` |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml logic` |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | not measured | | flow not built | |
+| flow_setup_slack | at least 0 ns | 0.163 | slow corner, EN to the mode register | routed sequencer | `signoff sim signoff/nagmira.toml flow` |
+| flow_hold_slack | at least 0 ns | 0.267 | fast corner | routed sequencer | `signoff sim signoff/nagmira.toml flow` |
+| flow_violations | 0 | 0 | routing DRC and antenna | routed sequencer | `signoff sim signoff/nagmira.toml flow` |
 | bias_settling (own) | at most 60 ns | 45.4 | sf, low-power mode | schematic | `signoff sim signoff/nagmira.toml bias` |
 | preamp_overshoot (own) | at most 50 mV | 42.6 | ff, fast mode | extracted slice | `signoff sim signoff/nagmira.toml split` |
 | write_margin (own) | at least 20 % of VDD | 20.5 | fs, worst of 32 samples | extracted slice | `signoff sim signoff/nagmira.toml write` |
@@ -88,7 +90,7 @@ The records' status column reads "on the schematic" wherever a bench also holds 
 
 ## Timing
 
-An access takes four clock cycles. The first rising clock edge after RST_N is released starts cycle 0, and every fourth edge after it starts the next access. EN, MODE, WE, ADDR and DIN are sampled on the edge that starts cycle 0, so you should change them on the falling edge in the middle of cycle 3. READY changes only on edges that start cycle 0. An access presented while READY is 0 is ignored, and you must present it again.
+An access takes four clock cycles. The first rising clock edge after RST_N is released starts cycle 0, and every fourth edge after it starts the next access. EN, MODE, WE, ADDR and DIN are sampled on the edge that starts cycle 0, so you should change them on the falling edge in the middle of cycle 3, and they must be stable within 0.5 ns of that edge. The flow times the inputs with this window (`make flow`). RST_N is asynchronous, and you should release it on a falling edge in the same way. READY changes only on edges that start cycle 0. An access presented while READY is 0 is ignored, and you must present it again.
 
 | Cycle | PRE_N | WLE | WDE (write) | SAE (read) | What happens |
 |---|---|---|---|---|---|
@@ -113,7 +115,8 @@ You need the tools below on PATH and the sky130A kit under `$PDK_ROOT` (default 
 | Magic with the kit's sky130A tech files | drawing the slice, its DRC and its extraction |
 | netgen | LVS of the slice |
 | KLayout and its Python module | the kit's DRC deck and the layout plot |
-| Python 3 with NumPy and pytest | the sizer, the deck generator and the tests |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) | the sequencer's flow |
+| Python 3 with NumPy, pytest and Matplotlib | the sizer, the deck generator, the model bench, the datasheet and the tests |
 | signoff | the project's sign-off |
 
 `signoff` judges every bench against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the run prints.
@@ -123,13 +126,16 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the macro pattern on transistors with the sequencer in d_cosim. Defaults are MODE=fast and CORNER=tt. For example, `make sim MODE=low CORNER=ss VDD=1.62 TEMP=-40` |
-| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer, its netlist and the slice's layout from source, runs the tests, then `signoff run signoff/slice.toml` and `signoff run signoff/nagmira.toml` |
+| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer, its netlist and the slice's layout from source, runs the tests, builds the model's typical parameters beside `signoff run signoff/slice.toml`, then runs `signoff run signoff/nagmira.toml` |
+| `make datasheet` | Writes doc/datasheet.md and its plots in doc/datasheet/ from the tables and runs of the last `make test`. It stops with an error when a table, a run or a figure is missing |
 
-An unknown MODE or CORNER stops `make sim` with an error that lists the valid names. The other targets are `make lut` (gm/ID tables at every corner into build/lut), `make size MODE=fast` or `MODE=low` (sizes the preamp into build/size and prints the sizer's table), `make size-commit` (rewrites ip/preamp.spice and the tables in doc/), `make rtl`, `make synth` and `make logic`.
+An unknown MODE or CORNER stops `make sim` with an error that lists the valid names. The other targets are `make lut` (gm/ID tables at every corner into build/lut), `make size MODE=fast` or `MODE=low` (sizes the preamp into build/size and prints the sizer's table), `make size-commit` (rewrites ip/preamp.spice and the tables in doc/), `make rtl`, `make synth` and `make logic` (the reset, sequencing and model tests of the sequencer in Icarus).
+
+`make model CORNER=ss` runs the model bench at one corner and leaves the model's parameters in build/model/ss/nagmira_params.svh. `make flow` runs the sequencer through the OpenROAD flow in build/flow and prints its slack and violations.
 
 The layout has three targets. `make layout` runs layout/slice.tcl in Magic in batch and writes build/layout/slice.gds. `make extract` matches the layout to ip/slice.spice and writes the extracted netlist build/extracted/slice.spice. `make layout-png` plots the layout into doc/slice_layout.png. You can run `make layout extract` to do both in one step.
 
-Four targets run sweeps that are too long for CI and write their results into doc/records/. `make snm-300` runs 300 SNM samples at sf and fs, `make offset-300` runs 300 offset samples in both modes at tt, `make offset-corners` runs 32 offset samples in both modes at ss, ff, sf and fs, and `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges. Each takes JOBS (default 8) parallel runs.
+Four targets run sweeps that are too long for CI and write their results into doc/records/. `make snm-300` runs 300 SNM samples at sf and fs, `make offset-300` runs 300 offset samples in both modes at tt, `make offset-corners` runs 32 offset samples in both modes at ss, ff, sf and fs, and `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges. Each takes JOBS (default 8) parallel runs. `make fault-model` runs the model bench at tt on a copy of the project with the planted access-width fault and on the project itself, and writes both runs' figures into doc/records/fault_model.md.
 
 ## Design
 
@@ -150,12 +156,61 @@ The macro is the analog part in ip/ and the sequencer in rtl/. Each analog block
 | nagmira | ip/nagmira.spice | Eight slices, decoder, bias and the buffers of the sequencer's outputs |
 | sequencer | rtl/sequencer.sv | Input registers, phase count, wake-up count, mode register, READY |
 | slice layout | layout/slice.tcl | The slice drawn in Magic from the kit's device generators, one procedure a block |
+| model | model/nagmira.sv, model/nagmira_array.sv | The macro as a real-number SystemVerilog model: the sequencer's RTL and the analog array's equations |
+| model bench | model/model_bench.py, model/blocks/ | Block runs at one corner, the model's parameters and its comparison with the transistors |
+| flow | flow/ | The sequencer through the kit's stock OpenROAD flow on sky130hd |
 
 The macro has no feedback amplifier and no self-biased block. The bias is a poly resistor into a switched diode, which has one operating point, and VBN is held at VSS while TAIL_ON is low. The bias bench starts VBN from 0 V at every corner in both modes and fails when VBN settles below 0.5 V (`signoff sim signoff/nagmira.toml bias`, row bias_settling).
 
 VBN is one static line. Every tail leg and the reference diode has an identical series switch, and a mode change only opens or closes switches, so it never disturbs VBN. In fast mode a PMOS switch shorts three of the four load segments, so the load drop and the latch's input common mode are the same in both modes.
 
 The sizer (sizer/) reads gm/ID tables of both devices at every corner over V_GS, V_DS, V_SB, L and W, and gives each preamp device a role. The pair's gm/ID comes from the gain target and its area from the offset budget through the kit's full mismatch expression. Tail legs and the reference diode sit at gm/ID 10 with L of 1 um. The headroom of the tails at ss, 1.62 V, -40 C and of the pair at ff, 1.98 V, 85 C are checked in both modes at every corner, and the sizer exits non-zero when a margin fails. Its tables for both modes are doc/sizer_fast.txt and doc/sizer_low.txt, made by `make size-commit`.
+
+### Model
+
+The real-number model in model/ holds the macro's ports. It runs the sequencer's RTL and replaces the analog array with equations whose parameters come from block runs at one corner, written to nagmira_params.svh by the model bench. Each bitline and sense line is a real voltage, and the model steps the equations every 20 ps while any line moves.
+
+| Part | Equation | Block run behind it |
+|---|---|---|
+| Cell read current | I_cell = K Vov^a V_BL / sqrt((b Vov)^2 + V_BL^2), with Vov a smooth ramp of V_WL - V_T + e V_BL | DC sweep of the bitcell over V_WL and V_BL |
+| Bitlines | The four bitlines of a slice form a capacitance matrix, their capacitance to ground and the extracted wiring between them | Charge runs on the extracted slice |
+| Column mux | The difference of a PMOS and an NMOS function of both line voltages | DC sweep of the mux over both line voltages |
+| Sense lines | Capacitance to ground C_SL(V) and a coupling through the preamp's input pair, part of it at once and the rest with a fitted lag | Charge runs on the extracted slice, with SLB held and floating |
+| Precharge | I = I_sat d / sqrt(V_sat^2 + d^2) (1 + l d) toward VDD, and the kick that PRE_N's release gives every line | DC sweeps of the precharge devices, a release run on the extracted slice |
+| Wordline | A generalised logistic edge after WLE | The row decoder and kit buffers of the split bench's circuit |
+| Sense amplifier | At SAE the decision on the sense-line split less the offset, and DOUT after t0 + tau ln(1 + V_ref / abs(split - offset)), each mode with its own fit | Sense delay of the extracted slice at eight input splits in each mode |
+| Write | With WDE and the wordline above VDD/2 the selected cell takes DQ | DC sweep of the write driver |
+
+Every cell powers up storing 0, and DOUT powers up at 0. The model bench (`signoff sim signoff/nagmira.toml model`) runs the block runs, writes the parameters, and runs the split bench's two reads both on the extracted slice and in the model. It compares the bitline split and the sense-line split at 0.1, 0.2, 0.5 and 1 ns after the wordline crosses VDD/2 and at SAE, wherever the transistor split is at least 50 mV, and prints the worst relative error as split_error_pct. It also prints the model's and the transistors' split 0.2 ns after the wordline and their time to 100 mV of bitline split, so that a change in a circuit shows in the model's figures.
+
+| Corner | split_error_pct | Split at 0.2 ns, model and transistors (mV) | t100, model and transistors (ns) |
+|---|---|---|---|
+| tt | 8.33 | 569.0 and 561.8 | 0.0501 and 0.0520 |
+| ss | 12.62 | 356.7 and 355.0 | 0.0879 and 0.0924 |
+| ff | 4.97 | 764.8 and 753.9 | 0.0314 and 0.0329 |
+| sf | 7.08 | 459.4 and 454.5 | 0.0593 and 0.0621 |
+| fs | 8.15 | 382.7 and 381.0 | 0.0799 and 0.0820 |
+
+The table comes from `signoff sim signoff/nagmira.toml model --corner C` at each corner. The wordline, SAE and PRE_N edges are taken from the transistor run of the split bench's circuit, so the comparison's timing is not independent of it. The sense lines' capacitance and coupling are measured in fast mode and used in both modes.
+
+The sequencer's self-checking bench, tests/logic/model_tb.sv, runs the sequencer around the model at the typical corner's parameters (`make model CORNER=tt`). From a fixed seed it writes every word, runs back-to-back accesses to one word and its neighbour in both modes, changes MODE with a read, with a write and during the wake-up, stops the clock in standby and reads every word after it, and runs 400 random accesses with a MODE change in about one access in 16. It acts as a user who obeys the timing above, presents an ignored access again, and checks every DOUT at the end of cycle 3 and that DOUT holds until the next read's SAE. It runs on the RTL and on the synthesised netlist, 596 accesses and 1,330 checks each, in about 10 s (`python3 tests/logic/run_logic.py model`).
+
+### Sequencer flow
+
+`make flow` runs the kit's stock OpenROAD flow scripts on the sequencer for sky130hd, from the RTL to the finished layout, in build/flow. flow/config.mk sets the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a hold margin of 0.1 ns, a 60 by 60 um core and the seed. flow/constraint.sdc sets the 200 MHz fast-mode clock, a 5% derate of cells and nets, inputs launched by the falling edge with 0 to 0.5 ns of delay, outputs that settle 1 ns before the next rising edge, and each output's load, the input pin of its kit buffer. The port delays count from the registers' mean clock arrival and are read again after the clock tree is built, because every control of the array passes through the same clock tree. flow/flow_reports.py reads the worst slack at each corner, the routing DRC count and the antenna count from the final reports, and stops with an error when one is missing.
+
+The routed sequencer has 157 cells and 46 tap cells, 1956 um2 of cells in a core of 3416 um2. The flow took about 1 minute on 2 cores (`make flow`).
+
+### Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Patch | What it does | What catches it |
+|---|---|---|---|
+| clamp_width | tests/faults/clamp_width.patch | Draws the preamp output clamps at the wrong width in the layout script | The slice's lvs |
+| bias_hold_gate | tests/faults/bias_hold_gate.patch | Gates the bias block's hold switch with TAIL_ON instead of its inverse | Row bias_settling |
+| access_width | tests/faults/access_width.patch | Draws the bitcell's access device 4.2 um wide instead of 0.42 um | Row read_snm. It also moves the model's split at 0.2 ns and its t100 (doc/records/fault_model.md, from `make fault-model`) |
+| row_address_bits | tests/faults/row_address_bits.patch | Takes the row from ADDR[3:0] instead of ADDR[4:1] | Row logic_bench |
 
 ### Layout
 
@@ -194,7 +249,10 @@ The benches are plain ngspice decks in benches/. Every bench that places the sli
 | bias | bias block with the VBN load of eight slices | settle_ns |
 | write | one slice writing through the mux at a slow ramp | margin_pct |
 | leakage | one cell and one slice in standby | cell_na, slice_na |
-| logic, sequence | the sequencer's RTL and its netlist in Icarus | unknown_outputs, sequencing failures |
+| model | block runs at one corner, the model and the split bench's circuit on the extracted slice | split_error_pct, model_split_200ps_mv, model_t100_ns |
+| logic | the sequencer's RTL and its netlist in Icarus, the reset test and the bench around the model | unknown_outputs, failures |
+| sequence | the sequencer's RTL and its netlist in Icarus, the directed sequencing test | sequencing failures |
+| flow | the sequencer through the OpenROAD flow | setup_slack_ns, hold_slack_ns, violations |
 
 ### Run time
 

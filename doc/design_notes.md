@@ -101,3 +101,35 @@ The plan budgets 4.0 mV of offset sigma at every corner, and the extracted slice
 ## Offset record that mixed the two modes
 
 The first record of `make offset-corners` was the sign-off table of its run alone, and it gave both offset rows the same worst figure, 4.05 mV at ff in fast mode. The run sets the mode of every sample with `--at mode=0,1`, which overrides each row's own mode, so each row judged the runs of both modes. The record now starts with a table written by benches/offset_sigmas.py from the run's values, one sigma for each corner and mode, and `make offset-300` writes its record the same way. The same override makes the run repeat the search on all 32 samples at every corner for the row offset_repeat, which doubles its time to 44 minutes on 8 cores. The repeated searches all agreed to 0 mV, and the run is left as it is.
+
+## Model with one bitline capacitance
+
+The first model treated each bitline as one capacitor to ground and missed the transistor split by 34% at tt (`signoff sim signoff/nagmira.toml model --corner tt` on that model). The extracted bitline is 16 to 18 fF, not the 55 fF of the plan's estimate, the sense lines are 19 to 38 fF, and the preamp's input pair couples SL to SLB by 12 to 20 fF. The model now holds a capacitance matrix for the four bitlines of a slice, with their capacitance to ground measured by charge on the extracted slice and the extracted wiring between them, and a coupling between the two sense lines.
+
+## Lines above VDD when the wordline rises
+
+The model started every read from the precharge level, while the transistor lines start 50 to 90 mV above VDD. The release of PRE_N kicks them up through the precharge devices' gate charge, and they leak back at about 20 mV/ns. A release run now measures the kick at the moment that a read's wordline crosses VDD/2, and the model lifts every line by it.
+
+## Sense-line coupling measured with one line held
+
+With the coupling between SL and SLB measured while SLB was held, the model's final split at ff was 1.56 V against 1.81 V on the transistors. The coupling depends on the level of the high line. It is now calibrated from how far a floating SLB follows SL, and the share of it that acts at once and the lag of the rest are fitted by stepping the model's own equations against SL pulled down by a cell's read current at read timing. This removed early sense-line errors of up to 25%.
+
+## Mux current from the small-signal conductance
+
+Integrating the mux's small-signal conductance gave its large-swing current wrong by up to 20%. The model now takes the difference of a PMOS and an NMOS function of both line voltages, fitted to a DC sweep over both.
+
+## Model split that depended on its time step
+
+With a backward-Euler step the stiff link through the mux delayed SL, and the error against the transistors ranged from 16% to 34% for steps of 10 to 20 ps. A trapezoidal step that includes the lines' own motion now gives the same split at 20 ps as at 1 ps within about 1%.
+
+## Model too slow for the logic bench
+
+The model first took 130 ms of Icarus time per access, because it read its ports inside the integration loop, about 3 us per read, and repeated the work for every slice. One loop over arrays now steps the lines every 20 ps, bits in the same state are integrated once, stepping starts only when the wordline begins to move, and a falling wordline over settled lines is not stepped. 1,000 fast-mode accesses now take 13.8 s in vvp, and the logic bench's 596 accesses take under 10 s (`python3 tests/logic/run_logic.py model`).
+
+## Output path to SAE in the first flow run
+
+The first run of the flow missed setup on the SAE output by 0.44 ns at the slow corner (`make flow`). The port delays counted from the CLK pin, so the half-clock path from the falling-edge SAE register paid the clock tree's 0.59 ns at launch and was captured against an ideal clock. Every control of the array passes through the same clock tree, so the tree's delay shifts every phase alike. The port delays now count from the registers' mean clock arrival, and the constraints are read again after the tree is built. SAE then had 0.17 ns of slack.
+
+## Input path to the wake-up count
+
+With inputs allowed to change up to 1.0 ns after the falling edge, the path from MODE to the wake-up count missed setup at the slow corner by 0.01 to 0.05 ns. A 50 by 50 um core at 80% utilisation gave -0.05 ns, a 60 by 60 um core -0.01 ns, and a setup margin of 0.15 ns in the repair -0.03 ns, all from `make flow`. The timing rule now gives inputs 0.5 ns after the falling edge, a fifth of the half clock before the sampling edge, which the README's timing section states. The slack is then 0.163 ns on the 60 by 60 um core.
