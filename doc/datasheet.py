@@ -34,10 +34,13 @@ NETLISTS = {
     "snm": "schematic",
     "bias": "schematic",
     "model": "model against the extracted slice",
-    "logic": "RTL and model in Icarus",
+    "logic": "RTL and netlist in Icarus",
     "sequence": "RTL and netlist in Icarus",
     "flow": "routed sequencer",
 }
+
+# Rows whose netlist differs from the rest of their bench
+ROW_NETLISTS = {"logic_bench": "RTL and netlist with the model at tt, in Icarus"}
 
 # Blocks of the periphery that are not drawn yet
 PERIPHERY = ["row_decoder", "bias"]
@@ -159,7 +162,8 @@ def figure_table(config, rows, values, pending):
         if row.get("statistic"):
             label += f", {row['statistic']}"
         lines.append(f"| {label} | {limit_text(row)} | {number(value)} | {unit or row.get('unit', '')} | {where} | "
-                     f"{NETLISTS.get(bench, 'extracted slice')} | `{row_command(config, row)}` |")
+                     f"{ROW_NETLISTS.get(row['name'], NETLISTS.get(bench, 'extracted slice'))} | "
+                     f"`{row_command(config, row)}` |")
     return lines
 
 
@@ -241,7 +245,7 @@ def area_lines(slice_report, run):
         "| Part | Area (um2) | Source |",
         "|---|---|---|",
         f"| One bit slice | {slice_area:.0f} | drawn, area_um2 of `signoff run {SLICE}` |",
-        f"| Eight bit slices | {8 * slice_area:.0f} | drawn, abutted side by side |",
+        f"| Eight bit slices | {8 * slice_area:.0f} | eight drawn slices side by side |",
     ]
     for name, area in periphery.items():
         lines.append(f"| {name} | {area:.0f} | estimated, device area times the drawn slice's ratio of {density:.1f} |")
@@ -391,9 +395,7 @@ def plot_split(run, values, rows, target):
 
 # Document
 
-def write(output, plots):
-    run = ROOT / "build" / "signoff" / "nagmira"
-    slice_run = ROOT / "build" / "signoff" / "slice"
+def write(output, plots, run, slice_run):
     report = read_report(run)
     slice_report = read_report(slice_run)
     rows = read_rows(MACRO)
@@ -437,14 +439,17 @@ def write(output, plots):
         "",
         readme_section("Timing"),
         "",
-        "The read data is valid from SAE plus the sense delay, so the access time is two and a half clock periods plus "
-        "the worst sense delay of the rows below.",
+        "SAE rises two and a half clock periods after the edge that starts cycle 0, and DOUT follows it by the sense "
+        "delay. The last column adds the worst sense delay of the rows below to that time.",
         "",
         *timing_lines(values, rows),
         "",
         "## Figures",
         "",
         *figure_table(MACRO, rows, values, pending),
+        "",
+        "The logic and flow rows have no analog corner and are listed at tt. The flow times the sequencer at the kit's "
+        "slow and fast Liberty corners itself, and the logic benches run in Icarus.",
         "",
         "The drawn slice has its own sign-off.",
         "",
@@ -500,9 +505,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--plots", default=str(ROOT / "doc" / "datasheet"))
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "nagmira"),
+                        help="folder of the macro's signoff run")
+    parser.add_argument("--slice-run", default=str(ROOT / "build" / "signoff" / "slice"),
+                        help="folder of the slice's signoff run")
     args = parser.parse_args()
     try:
-        write(Path(args.out), Path(args.plots))
+        write(Path(args.out), Path(args.plots), Path(args.run), Path(args.slice_run))
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

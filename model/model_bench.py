@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Nagmira model bench: block runs at one corner, the model's parameters, and the model's split against the transistors."""
+"""Nagmira model bench."""
 
 import csv
 import os
