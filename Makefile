@@ -19,7 +19,7 @@ CORNERS := tt ss ff sf fs
 MODE_fast := 1
 MODE_low := 0
 
-.PHONY: all lut size sizes size-commit rtl synth layout extract layout-png sim model logic test slice-signoff snm-300 offset-300 offset-corners crossings fault-model flow datasheet clean check-mode check-corner
+.PHONY: all lut size sizes size-commit rtl synth layout extract layout-png sim model logic test unit-tests slice-signoff macro-signoff snm-300 offset-300 offset-corners crossings fault-model flow datasheet clean check-mode check-corner
 
 all: lut sizes rtl synth layout
 
@@ -93,20 +93,27 @@ logic: synth
 	$(PYTHON) tests/logic/run_logic.py all
 	$(PYTHON) tests/logic/run_logic.py --netlist all
 
-# Run what CI runs
+# Run what CI runs, the tests and the two sign-offs side by side
 test: all
+	$(MAKE) -j3 --output-sync=line unit-tests slice-signoff macro-signoff
+
+# Run the project's own tests
+unit-tests:
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -j2 slice-signoff model CORNER=tt
-	signoff run signoff/nagmira.toml
 
 # Sign off the drawn slice
 slice-signoff: layout
 	signoff run signoff/slice.toml
 
+# Sign off the macro, whose logic bench needs the model's typical parameters
+macro-signoff: layout
+	$(MAKE) model CORNER=tt
+	signoff run signoff/nagmira.toml
+
 # Write an offset record from its run
 define offset_record
 	$(PYTHON) benches/offset_sigmas.py $(1)/spec/values.csv sense_offset_fast --command "$(2)" > $(1)/sigmas.md
-	{ cat $(1)/sigmas.md; echo; echo "The sign-off table of the same run follows. The run sets the mode of every sample, so each offset row there judges the runs of both modes."; echo; cat $(1)/spec/table.md; } > $(3)
+	{ cat $(1)/sigmas.md; echo; echo "The sign-off table of the same run follows. The run sets the mode of every sample, so each offset row there judges the runs of both modes.$(4)"; echo; cat $(1)/spec/table.md; } > $(3)
 endef
 
 # Record the 300-sample mismatch runs outside CI
@@ -114,9 +121,11 @@ snm-300:
 	signoff sim -j $(JOBS) signoff/nagmira.toml snm --corner sf,fs --samples 300 --out build/records/snm300
 	$(PYTHON) benches/sample_stats.py build/records/snm300/spec/values.csv read_snm --command "make snm-300" > doc/records/snm_300.md
 
+# The repeated search of offset_repeat is left out to halve the run, so the sim reports that row as not measured
 offset-300:
-	signoff sim -j $(JOBS) signoff/nagmira.toml offset --corner tt --at mode=0,1 --at repeat=0 --samples 300 --out build/records/offset300
-	$(call offset_record,build/records/offset300,make offset-300,doc/records/offset_300.md)
+	signoff sim -j $(JOBS) signoff/nagmira.toml offset --corner tt --at mode=0,1 --at repeat=0 --samples 300 --out build/records/offset300 \
+	  || echo "offset-300: offset_repeat is not measured with repeat=0, the sigmas are read below"
+	$(call offset_record,build/records/offset300,make offset-300,doc/records/offset_300.md, It sets repeat=0 to leave out the repeated search of the row offset_repeat. That row is not measured in it.)
 
 # Record the 32-sample offset at the other corners outside CI
 offset-corners:

@@ -7,7 +7,8 @@ import sys
 
 from sample_stats import read_values
 
-WHERE = re.compile(r"^(\w+) mode=([-0-9.]+), sigma of (\d+) samples$")
+# A run that sets more parameters than the mode lists them after it
+WHERE = re.compile(r"^(\w+) mode=([-0-9.]+)(?: \w+=[-0-9.]+)*, sigma of (\d+) samples$")
 MODES = {1.0: "fast", 0.0: "low"}
 
 

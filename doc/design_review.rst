@@ -29,7 +29,7 @@ Findings
      - serious
      - The offset budget with the bare mismatch constant reads about half the kit's figure, so sense offset at tt misses 5 mV.
      - The sizer and the latch sizing use the kit's full mismatch expression. The latch inputs have L of at least 0.3 um and an area of at least 0.6 um2.
-     - Test test_kit_mismatch_known_answer of the sizer (55 mV at 0.42/0.15). Bench offset (rows sense_offset_fast and sense_offset_low). The 300-sample runs of make offset-300 are not yet recorded.
+     - Test test_kit_mismatch_known_answer of the sizer (55 mV at 0.42/0.15). Bench offset (rows sense_offset_fast and sense_offset_low). The 300-sample runs of make offset-300 in doc/records/offset_300.md give 3.42 mV in fast mode and 3.05 mV in low-power mode at tt.
    * - R4
      - serious
      - The gain falls at ss and fs, so the latch's share of the offset rises there.

@@ -88,6 +88,13 @@ def test_offset_modes_stay_apart(tmp_path):
     assert offset_sigmas.read_sigmas(path, "sense_offset_fast") == {"ss": {"fast": (32, 3.5), "low": (32, 2.5)}}
 
 
+def test_offset_other_parameters_are_passed_over(tmp_path):
+    print("offset_sigmas: a parameter after the mode leaves the sigmas by mode")
+    path = write(tmp_path, 'sense_offset_fast,"tt mode=0.0 repeat=0.0, sigma of 300 samples",3.1,mV,schematic\n'
+                           'sense_offset_fast,"tt mode=1.0 repeat=0.0, sigma of 300 samples",3.4,mV,schematic\n')
+    assert offset_sigmas.read_sigmas(path, "sense_offset_fast") == {"tt": {"fast": (300, 3.4), "low": (300, 3.1)}}
+
+
 def test_offset_missing_mode_fails(tmp_path, capsys):
     print("offset_sigmas: a corner with one mode only gives a non-zero exit")
     path = write(tmp_path, 'sense_offset_fast,"ff mode=1.0, sigma of 32 samples",4.0,mV,schematic\n')

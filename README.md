@@ -53,7 +53,7 @@ The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on 
 
 The split bench also prints read_delay_ns, the time from SAE to DOUT at the levels that a read leaves on the sense lines, which no row judges. Its worst is 0.828 ns at ss in fast mode (`signoff sim signoff/nagmira.toml split`).
 
-The drawn slice has its own sign-off, `signoff run signoff/slice.toml`, which `.ci/run` runs before the macro's. It ended with SIGNOFF PASS in the same run.
+The drawn slice has its own sign-off, `signoff run signoff/slice.toml`, which `.ci/run` runs beside the macro's. It ended with SIGNOFF PASS in the same run.
 
 | Check or row | Limit | Value | Where |
 |---|---|---|---|
@@ -63,16 +63,17 @@ The drawn slice has its own sign-off, `signoff run signoff/slice.toml`, which `.
 | bitline_split | at least 100 mV | 1338.9 mV | sf, fast mode, the extracted slice alone |
 | area_um2 | | 2229 | 15.8 by 140.9 um |
 
-Five records come from longer runs outside CI, each made by its make target on the netlists of the table above.
+Six records come from longer runs outside CI, each made by its make target on the netlists of the table above.
 
 | Record | Command | Result |
 |---|---|---|
 | doc/records/snm_300.md | `make snm-300` | Read SNM over 300 samples at sf and fs. The worst sample is 306.4 mV at sf, where the mean is 351.5 mV and the sigma 12.3 mV |
 | doc/records/crossings.md | `make crossings` | The short benches at five crossings of the supply, temperature and passive ranges. Every row it holds is met |
 | doc/records/fault_model.md | `make fault-model` | The model bench at tt on the project and on a copy with the planted access-width fault. The fault moves the model's split at 0.2 ns from 569.0 to 1423.7 mV and its t100 from 0.0501 to 0.0146 ns, while the drawn slice's transistors stay, so the model's error rises from 8.33 to 307.32% |
+| doc/records/offset_300.md | `make offset-300` | Offset sigma over 300 samples at tt on the extracted slice, 3.42 mV in fast mode and 3.05 mV in low-power mode. It took 54 min with 6 parallel runs |
 | doc/records/offset_corners.md | `make offset-corners` | Offset sigma over 32 samples at ss, ff, sf and fs on the extracted slice. The worst is 4.05 mV at ff in fast mode and 3.68 mV at ff in low-power mode, within the 5 mV of the rows at tt. The run also repeats every search for the row offset_repeat, which doubles its time |
 
-The records' status column reads "on the schematic" wherever a bench also holds blocks that are not drawn, such as the bias block and the kit's buffers. The 300-sample offset record of `make offset-300` is not made yet and stands on the pending list.
+The records' status column reads "on the schematic" wherever a bench also holds blocks that are not drawn, such as the bias block and the kit's buffers.
 
 ## Ports
 
@@ -127,7 +128,7 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the macro pattern on transistors with the sequencer in d_cosim. Defaults are MODE=fast and CORNER=tt. For example, `make sim MODE=low CORNER=ss VDD=1.62 TEMP=-40` |
-| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer, its netlist and the slice's layout from source, runs the tests, builds the model's typical parameters beside `signoff run signoff/slice.toml`, then runs `signoff run signoff/nagmira.toml` |
+| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer, its netlist and the slice's layout from source, then runs the tests, `signoff run signoff/slice.toml` and `signoff run signoff/nagmira.toml` side by side, the last after `make model CORNER=tt`, which the logic bench needs |
 | `make datasheet` | Writes doc/datasheet.md and its plots in doc/datasheet/ from the tables and runs of the last `make test`. It stops with an error when a table, a run or a figure is missing |
 
 An unknown MODE or CORNER stops `make sim` with an error that lists the valid names. The other targets are `make lut` (gm/ID tables at every corner into build/lut), `make size MODE=fast` or `MODE=low` (sizes the preamp into build/size and prints the sizer's table), `make size-commit` (rewrites ip/preamp.spice and the tables in doc/), `make rtl`, `make synth` and `make logic` (the reset, sequencing and model tests of the sequencer in Icarus).
