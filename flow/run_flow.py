@@ -34,10 +34,15 @@ def flow_makefile():
 def run_stage(makefile, work, stage, log):
     """Run one stage of the flow, appending its output to the log."""
     command = ["make", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", stage]
+
+    # Run the flow's make serially. Under a parallel make of the project the jobserver would reach it
+    # through MAKEFLAGS, and its floorplan stage then asks for a file before the step that writes it.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS")}
     with log.open("a") as out:
         out.write(f"\n### {' '.join(command)}\n")
         out.flush()
-        return subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT).returncode
+        return subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT,
+                              env=environment).returncode
 
 
 def main(argv=None):

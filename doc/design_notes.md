@@ -133,3 +133,7 @@ The first run of the flow missed setup on the SAE output by 0.44 ns at the slow 
 ## Input path to the wake-up count
 
 With inputs allowed to change up to 1.0 ns after the falling edge, the path from MODE to the wake-up count missed setup at the slow corner by 0.01 to 0.05 ns. A 50 by 50 um core at 80% utilisation gave -0.05 ns, a 60 by 60 um core -0.01 ns, and a setup margin of 0.15 ns in the repair -0.03 ns, all from `make flow`. The timing rule now gives inputs 0.5 ns after the falling edge, a fifth of the half clock before the sampling edge, which the README's timing section states. The slack is then 0.163 ns on the 60 by 60 um core.
+
+## Flow under a parallel make
+
+In the first clean-clone run of `.ci/run` with the flow, the flow bench stopped at the floorplan stage. `make test` runs the sign-offs under `make -j3`, the jobserver reached the flow's own make through MAKEFLAGS, and the flow's floorplan stage then asked for 2_1_floorplan.sdc before the step that writes it. flow/run_flow.py now runs the flow's make without MAKEFLAGS, so it runs serially, and `make -j3 flow` gives the same slack as before.
