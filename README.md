@@ -22,9 +22,9 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 ## Results
 
-The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The real-number model is compared with the extracted slice's transistors, the sequencer's benches run in Icarus, and the flow rows come from the routed sequencer. The Netlist column says which netlist each figure comes from. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its limit, corner, netlist and command, with the timing, the area and plots.
+The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The real-number model is compared with the extracted slice's transistors, the sequencer's benches run in Icarus, and the flow rows come from the routed sequencer. The Netlist column says which netlist each figure comes from. `make datasheet` writes doc/datasheet.md, which gives every figure with its limit, corner, netlist and command, with the timing, the area and plots. It is not committed yet, because the one clean-clone run with the model left two stretch rows without a value and the datasheet stopped there.
 
-The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores, which ended with SIGNOFF OPEN, every failed item being on the pending list. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone of the final code's predecessor with 8 cores, which ended with SIGNOFF PASS. In that run the two stretch rows were not measured, because the power run in low-power mode passed its 15-minute time-out and the standby run its 10-minute time-out. Their values below come from the clean-clone run before the model and the flow were added, and the time-outs are now 30 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
 | Row | Limit | Value | Where | Netlist | Command |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on 
 | sense_offset_low | sigma at most 5 mV | 3.24 | tt, 32 samples | extracted slice | `signoff sim signoff/nagmira.toml offset --at mode=0` |
 | read_snm | at least 100 mV | 307.7 | sf, worst of 32 samples | schematic | `signoff sim signoff/nagmira.toml snm` |
 | supply_current_fast | at most 1000 uA | 579.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=1` |
-| supply_current_low (stretch) | at most 300 uA | 152.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=0` |
-| standby_leakage (stretch) | at most 1 uA | 0.114 | ff | extracted slice | `signoff sim signoff/nagmira.toml standby` |
+| supply_current_low (stretch) | at most 300 uA | 152.1, earlier run | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=0` |
+| standby_leakage (stretch) | at most 1 uA | 0.114, earlier run | ff | extracted slice | `signoff sim signoff/nagmira.toml standby` |
 | model_split | at most 15 % | 12.6 | ss, fast mode | model against the extracted slice | `signoff sim signoff/nagmira.toml model` |
 | logic_bench | 0 failed checks | 0 | Icarus, 1,330 checks | RTL and netlist with the model at tt | `signoff sim signoff/nagmira.toml logic` |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml logic` |
@@ -274,7 +274,7 @@ The table gives the wall time of each run in the sign-off runs of one `.ci/run` 
 | write | 34 to 62 s a sample | | 32 samples at fs |
 | logic, sequence | about 1 s | | 1 each |
 
-The whole of `.ci/run` on that clean clone took 26 min 24 s of wall time and 2.9 hours of CPU time. The tables, the sizer, the sequencer, the layout and the tests took the first 3 minutes, the slice's sign-off about 1 minute with its DRC, LVS and extraction in 5 s, and the macro's spec checks 22 min 14 s. The whole-macro runs set the length of CI, as ten of them run on eight extracted slices.
+The whole of `.ci/run` on that clean clone, before the model and the flow, took 26 min 24 s of wall time and 2.9 hours of CPU time. With the model, the logic bench and the flow, one clean-clone `.ci/run` took 40 min 6 s and failed at its last step. Its macro sign-off ended with SIGNOFF PASS after 35 min of spec checks, but the power run in low-power mode and the standby run passed their time-outs of 15 and 10 minutes, about twice their earlier times, and `make datasheet` then stopped because those two rows had no value. In that run the model bench took about 107 s a corner, the flow about 1.5 minutes and the logic bench about 20 s. CI is over its 30-minute aim, and the slow power and standby runs are not explained yet.
 
 ## Open items
 
