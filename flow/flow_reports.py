@@ -79,14 +79,20 @@ def worst_slacks(sections):
     return worst
 
 
-def route_violations(text):
-    """Return the final routing DRC count and the antenna violation count from the route metrics."""
+def read_metrics(text, stage):
+    """Return a stage's metrics file as a table, or stop when it is not one."""
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as error:
-        raise ReportError(f"route metrics are not JSON: {error}") from None
+        raise ReportError(f"{stage} metrics are not JSON: {error}") from None
     if not isinstance(metrics, dict):
-        raise ReportError("route metrics hold no table of metrics")
+        raise ReportError(f"{stage} metrics hold no table of metrics")
+    return metrics
+
+
+def route_violations(text):
+    """Return the final routing DRC count and the antenna violation count from the route metrics."""
+    metrics = read_metrics(text, "route")
     counts = []
     for key in (DRC_METRIC, ANTENNA_METRIC):
         if key not in metrics:
@@ -100,12 +106,7 @@ def route_violations(text):
 
 def finished_areas(text):
     """Return the routed core area and the standard-cell area from the finish metrics."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ReportError(f"finish metrics are not JSON: {error}") from None
-    if not isinstance(metrics, dict):
-        raise ReportError("finish metrics hold no table of metrics")
+    metrics = read_metrics(text, "finish")
     areas = {}
     for name, key in AREA_METRICS.items():
         value = metrics.get(key)
