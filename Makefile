@@ -6,6 +6,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 JOBS ?= 8
+LUT_JOBS ?= 10
 TMPDIR := /tmp
 export TMPDIR
 PDK_ROOT ?= /opt/pdk
@@ -19,7 +20,7 @@ CORNERS := tt ss ff sf fs
 MODE_fast := 1
 MODE_low := 0
 
-.PHONY: all lut size sizes size-commit rtl synth layout extract layout-png sim model logic test unit-tests slice-signoff macro-signoff snm-300 offset-300 offset-corners crossings fault-model flow datasheet clean check-mode check-corner
+.PHONY: all lut size sizes sized size-commit rtl synth layout extract layout-png sim model typical-model logic test unit-tests slice-signoff macro-signoff snm-300 offset-300 offset-corners crossings fault-model flow datasheet clean check-mode check-corner
 
 all: lut sizes rtl synth layout
 
@@ -31,7 +32,7 @@ check-corner:
 
 # Characterise the devices at every corner
 lut:
-	$(PYTHON) -m sizer.lut --out build/lut
+	$(PYTHON) -m sizer.lut --out build/lut --jobs $(LUT_JOBS)
 
 # Size the preamp, fast mode writing the rebuilt netlist and low mode checking the committed one
 size: check-mode
@@ -93,9 +94,9 @@ logic: synth
 	$(PYTHON) tests/logic/run_logic.py all
 	$(PYTHON) tests/logic/run_logic.py --netlist all
 
-# Run what CI runs, the tests and the two sign-offs side by side
-test: all
-	$(MAKE) -j3 --output-sync=line unit-tests slice-signoff macro-signoff
+# Run what CI runs, the tests, the two sign-offs and the macro's inputs side by side
+test:
+	$(MAKE) -j4 --output-sync=line unit-tests slice-signoff macro-signoff
 
 # Run the project's own tests
 unit-tests:
@@ -106,9 +107,17 @@ slice-signoff: layout
 	signoff run signoff/slice.toml
 
 # Sign off the macro, whose logic bench needs the model's typical parameters
-macro-signoff: layout
-	$(MAKE) model CORNER=tt
+macro-signoff: sized typical-model rtl synth layout
 	signoff run signoff/nagmira.toml
+
+# Build the tables, then size the preamp in both modes
+sized:
+	$(MAKE) lut
+	$(MAKE) sizes
+
+# Build the model's typical parameters
+typical-model: layout
+	$(MAKE) model CORNER=tt
 
 # Write an offset record from its run
 define offset_record

@@ -266,7 +266,10 @@ def initial_conditions(prefix, dout):
             for row in range(ROWS):
                 cell = f"{prefix}.xslice{bit}.xcol{half}_r{row}"
                 high = stored_word(2 * row + half) >> bit & 1
-                lines.append(f".ic v({cell}_q)={rail(high)} v({cell}_qb)={rail(1 - high)}")
+                # Set Q alone, which the cell's inverter carries to QB. Setting both nodes of every
+                # cell sent the operating point into gmin stepping, where each iteration costs
+                # ngspice a pass over all nodes for every node that an .ic holds.
+                lines.append(f".ic v({cell}_q)={rail(high)}")
     for bit in range(BITS):
         latch = f"{prefix}.xslice{bit}.xsense_xlatch"
         high = dout >> bit & 1

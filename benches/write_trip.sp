@@ -107,39 +107,40 @@ CWDOUTT dout_t 0 20f
 
 * Store 1 in row 0 of column 0 of each slice and 0 in the rest of the column
 * Column 1 holds the inverse, as in the macro pattern
-.ic v(xw.xcol0_r0.q)={vdd} v(xw.xcol0_r0.qb)=0 v(xw.xcol1_r0.q)=0 v(xw.xcol1_r0.qb)={vdd}
-.ic v(xw.xcol0_r1.q)=0 v(xw.xcol0_r1.qb)={vdd} v(xw.xcol1_r1.q)={vdd} v(xw.xcol1_r1.qb)=0
-.ic v(xw.xcol0_r2.q)=0 v(xw.xcol0_r2.qb)={vdd} v(xw.xcol1_r2.q)={vdd} v(xw.xcol1_r2.qb)=0
-.ic v(xw.xcol0_r3.q)=0 v(xw.xcol0_r3.qb)={vdd} v(xw.xcol1_r3.q)={vdd} v(xw.xcol1_r3.qb)=0
-.ic v(xw.xcol0_r4.q)=0 v(xw.xcol0_r4.qb)={vdd} v(xw.xcol1_r4.q)={vdd} v(xw.xcol1_r4.qb)=0
-.ic v(xw.xcol0_r5.q)=0 v(xw.xcol0_r5.qb)={vdd} v(xw.xcol1_r5.q)={vdd} v(xw.xcol1_r5.qb)=0
-.ic v(xw.xcol0_r6.q)=0 v(xw.xcol0_r6.qb)={vdd} v(xw.xcol1_r6.q)={vdd} v(xw.xcol1_r6.qb)=0
-.ic v(xw.xcol0_r7.q)=0 v(xw.xcol0_r7.qb)={vdd} v(xw.xcol1_r7.q)={vdd} v(xw.xcol1_r7.qb)=0
-.ic v(xw.xcol0_r8.q)=0 v(xw.xcol0_r8.qb)={vdd} v(xw.xcol1_r8.q)={vdd} v(xw.xcol1_r8.qb)=0
-.ic v(xw.xcol0_r9.q)=0 v(xw.xcol0_r9.qb)={vdd} v(xw.xcol1_r9.q)={vdd} v(xw.xcol1_r9.qb)=0
-.ic v(xw.xcol0_r10.q)=0 v(xw.xcol0_r10.qb)={vdd} v(xw.xcol1_r10.q)={vdd} v(xw.xcol1_r10.qb)=0
-.ic v(xw.xcol0_r11.q)=0 v(xw.xcol0_r11.qb)={vdd} v(xw.xcol1_r11.q)={vdd} v(xw.xcol1_r11.qb)=0
-.ic v(xw.xcol0_r12.q)=0 v(xw.xcol0_r12.qb)={vdd} v(xw.xcol1_r12.q)={vdd} v(xw.xcol1_r12.qb)=0
-.ic v(xw.xcol0_r13.q)=0 v(xw.xcol0_r13.qb)={vdd} v(xw.xcol1_r13.q)={vdd} v(xw.xcol1_r13.qb)=0
-.ic v(xw.xcol0_r14.q)=0 v(xw.xcol0_r14.qb)={vdd} v(xw.xcol1_r14.q)={vdd} v(xw.xcol1_r14.qb)=0
-.ic v(xw.xcol0_r15.q)=0 v(xw.xcol0_r15.qb)={vdd} v(xw.xcol1_r15.q)={vdd} v(xw.xcol1_r15.qb)=0
+* Set Q alone, which each cell carries to QB, since ngspice pays for every held node on every iteration of the operating point
+.ic v(xw.xcol0_r0.q)={vdd} v(xw.xcol1_r0.q)=0
+.ic v(xw.xcol0_r1.q)=0 v(xw.xcol1_r1.q)={vdd}
+.ic v(xw.xcol0_r2.q)=0 v(xw.xcol1_r2.q)={vdd}
+.ic v(xw.xcol0_r3.q)=0 v(xw.xcol1_r3.q)={vdd}
+.ic v(xw.xcol0_r4.q)=0 v(xw.xcol1_r4.q)={vdd}
+.ic v(xw.xcol0_r5.q)=0 v(xw.xcol1_r5.q)={vdd}
+.ic v(xw.xcol0_r6.q)=0 v(xw.xcol1_r6.q)={vdd}
+.ic v(xw.xcol0_r7.q)=0 v(xw.xcol1_r7.q)={vdd}
+.ic v(xw.xcol0_r8.q)=0 v(xw.xcol1_r8.q)={vdd}
+.ic v(xw.xcol0_r9.q)=0 v(xw.xcol1_r9.q)={vdd}
+.ic v(xw.xcol0_r10.q)=0 v(xw.xcol1_r10.q)={vdd}
+.ic v(xw.xcol0_r11.q)=0 v(xw.xcol1_r11.q)={vdd}
+.ic v(xw.xcol0_r12.q)=0 v(xw.xcol1_r12.q)={vdd}
+.ic v(xw.xcol0_r13.q)=0 v(xw.xcol1_r13.q)={vdd}
+.ic v(xw.xcol0_r14.q)=0 v(xw.xcol1_r14.q)={vdd}
+.ic v(xw.xcol0_r15.q)=0 v(xw.xcol1_r15.q)={vdd}
 .ic v(xw.xsense.xlatch.q)=0 v(xw.xsense.xlatch.qb)={vdd}
-.ic v(xt.xcol0_r0.q)={vdd} v(xt.xcol0_r0.qb)=0 v(xt.xcol1_r0.q)=0 v(xt.xcol1_r0.qb)={vdd}
-.ic v(xt.xcol0_r1.q)=0 v(xt.xcol0_r1.qb)={vdd} v(xt.xcol1_r1.q)={vdd} v(xt.xcol1_r1.qb)=0
-.ic v(xt.xcol0_r2.q)=0 v(xt.xcol0_r2.qb)={vdd} v(xt.xcol1_r2.q)={vdd} v(xt.xcol1_r2.qb)=0
-.ic v(xt.xcol0_r3.q)=0 v(xt.xcol0_r3.qb)={vdd} v(xt.xcol1_r3.q)={vdd} v(xt.xcol1_r3.qb)=0
-.ic v(xt.xcol0_r4.q)=0 v(xt.xcol0_r4.qb)={vdd} v(xt.xcol1_r4.q)={vdd} v(xt.xcol1_r4.qb)=0
-.ic v(xt.xcol0_r5.q)=0 v(xt.xcol0_r5.qb)={vdd} v(xt.xcol1_r5.q)={vdd} v(xt.xcol1_r5.qb)=0
-.ic v(xt.xcol0_r6.q)=0 v(xt.xcol0_r6.qb)={vdd} v(xt.xcol1_r6.q)={vdd} v(xt.xcol1_r6.qb)=0
-.ic v(xt.xcol0_r7.q)=0 v(xt.xcol0_r7.qb)={vdd} v(xt.xcol1_r7.q)={vdd} v(xt.xcol1_r7.qb)=0
-.ic v(xt.xcol0_r8.q)=0 v(xt.xcol0_r8.qb)={vdd} v(xt.xcol1_r8.q)={vdd} v(xt.xcol1_r8.qb)=0
-.ic v(xt.xcol0_r9.q)=0 v(xt.xcol0_r9.qb)={vdd} v(xt.xcol1_r9.q)={vdd} v(xt.xcol1_r9.qb)=0
-.ic v(xt.xcol0_r10.q)=0 v(xt.xcol0_r10.qb)={vdd} v(xt.xcol1_r10.q)={vdd} v(xt.xcol1_r10.qb)=0
-.ic v(xt.xcol0_r11.q)=0 v(xt.xcol0_r11.qb)={vdd} v(xt.xcol1_r11.q)={vdd} v(xt.xcol1_r11.qb)=0
-.ic v(xt.xcol0_r12.q)=0 v(xt.xcol0_r12.qb)={vdd} v(xt.xcol1_r12.q)={vdd} v(xt.xcol1_r12.qb)=0
-.ic v(xt.xcol0_r13.q)=0 v(xt.xcol0_r13.qb)={vdd} v(xt.xcol1_r13.q)={vdd} v(xt.xcol1_r13.qb)=0
-.ic v(xt.xcol0_r14.q)=0 v(xt.xcol0_r14.qb)={vdd} v(xt.xcol1_r14.q)={vdd} v(xt.xcol1_r14.qb)=0
-.ic v(xt.xcol0_r15.q)=0 v(xt.xcol0_r15.qb)={vdd} v(xt.xcol1_r15.q)={vdd} v(xt.xcol1_r15.qb)=0
+.ic v(xt.xcol0_r0.q)={vdd} v(xt.xcol1_r0.q)=0
+.ic v(xt.xcol0_r1.q)=0 v(xt.xcol1_r1.q)={vdd}
+.ic v(xt.xcol0_r2.q)=0 v(xt.xcol1_r2.q)={vdd}
+.ic v(xt.xcol0_r3.q)=0 v(xt.xcol1_r3.q)={vdd}
+.ic v(xt.xcol0_r4.q)=0 v(xt.xcol1_r4.q)={vdd}
+.ic v(xt.xcol0_r5.q)=0 v(xt.xcol1_r5.q)={vdd}
+.ic v(xt.xcol0_r6.q)=0 v(xt.xcol1_r6.q)={vdd}
+.ic v(xt.xcol0_r7.q)=0 v(xt.xcol1_r7.q)={vdd}
+.ic v(xt.xcol0_r8.q)=0 v(xt.xcol1_r8.q)={vdd}
+.ic v(xt.xcol0_r9.q)=0 v(xt.xcol1_r9.q)={vdd}
+.ic v(xt.xcol0_r10.q)=0 v(xt.xcol1_r10.q)={vdd}
+.ic v(xt.xcol0_r11.q)=0 v(xt.xcol1_r11.q)={vdd}
+.ic v(xt.xcol0_r12.q)=0 v(xt.xcol1_r12.q)={vdd}
+.ic v(xt.xcol0_r13.q)=0 v(xt.xcol1_r13.q)={vdd}
+.ic v(xt.xcol0_r14.q)=0 v(xt.xcol1_r14.q)={vdd}
+.ic v(xt.xcol0_r15.q)=0 v(xt.xcol1_r15.q)={vdd}
 .ic v(xt.xsense.xlatch.q)=0 v(xt.xsense.xlatch.qb)={vdd}
 
 .control

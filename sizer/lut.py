@@ -425,8 +425,8 @@ def main(argv=None):
     if unknown:
         print("error: unknown corner {}".format(", ".join(unknown)), file=sys.stderr)
         return 2
-    if not 1 <= arguments.jobs <= 2:
-        print("error: --jobs must be 1 or 2", file=sys.stderr)
+    if arguments.jobs < 1:
+        print("error: --jobs must be at least 1", file=sys.stderr)
         return 2
     start = time.time()
     try:
