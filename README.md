@@ -22,9 +22,9 @@ Nagmira is a 256-bit SRAM macro for the line buffer of a SKY130 image-sensor rea
 
 ## Results
 
-The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The real-number model is compared with the extracted slice's transistors, the sequencer's benches run in Icarus, and the flow rows come from the routed sequencer. The Netlist column says which netlist each figure comes from. `make datasheet` writes doc/datasheet.md, which gives every figure with its limit, corner, netlist and command, with the timing, the area and plots. It is not committed yet, because the one clean-clone run with the model left two stretch rows without a value and the datasheet stopped there.
+The slice, with its two columns of cells, its periphery and its sense amplifier, is drawn in layout/slice.tcl and extracted by Magic. Every bench that holds the slice simulates that extracted netlist, with its wiring capacitance. The row decoder, the bias block and the kit's buffers are not drawn yet, so they stay schematics with estimated wire loads in ip/nagmira.spice. The bitcell alone in the snm bench and the bias bench's sense amplifiers are schematics too. The real-number model is compared with the extracted slice's transistors, the sequencer's benches run in Icarus, and the flow rows come from the routed sequencer. The Netlist column says which netlist each figure comes from. `make datasheet` writes the [datasheet](doc/datasheet.md), which gives every figure with its limit, corner, netlist and command, with the timing, the area and plots. The committed datasheet comes from the clean-clone run of `.ci/run` that the table below reports.
 
-The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone of the final code's predecessor with 8 cores, which ended with SIGNOFF PASS. In that run the two stretch rows were not measured, because the power run in low-power mode passed its 15-minute time-out and the standby run its 10-minute time-out. Their values below come from the clean-clone run before the model and the flow were added, and the time-outs are now 30 minutes. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
+The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on a clean clone with 8 cores of the code before the datasheet was committed, which ended with SIGNOFF PASS. Each row's own command repeats it alone. The limit is the specification's, except for the rows marked as the project's own, which hold the plan and its review.
 
 | Row | Limit | Value | Where | Netlist | Command |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ The values come from `signoff run signoff/nagmira.toml` inside one `.ci/run` on 
 | sense_offset_low | sigma at most 5 mV | 3.24 | tt, 32 samples | extracted slice | `signoff sim signoff/nagmira.toml offset --at mode=0` |
 | read_snm | at least 100 mV | 307.7 | sf, worst of 32 samples | schematic | `signoff sim signoff/nagmira.toml snm` |
 | supply_current_fast | at most 1000 uA | 579.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=1` |
-| supply_current_low (stretch) | at most 300 uA | 152.1, earlier run | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=0` |
-| standby_leakage (stretch) | at most 1 uA | 0.114, earlier run | ff | extracted slice | `signoff sim signoff/nagmira.toml standby` |
+| supply_current_low (stretch) | at most 300 uA | 152.1 | tt | extracted slice | `signoff sim signoff/nagmira.toml power --at mode=0` |
+| standby_leakage (stretch) | at most 1 uA | 0.114 | ff | extracted slice | `signoff sim signoff/nagmira.toml standby` |
 | model_split | at most 15 % | 12.6 | ss, fast mode | model against the extracted slice | `signoff sim signoff/nagmira.toml model` |
 | logic_bench | 0 failed checks | 0 | Icarus, 1,330 checks | RTL and netlist with the model at tt | `signoff sim signoff/nagmira.toml logic` |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL and netlist | `signoff sim signoff/nagmira.toml logic` |
@@ -128,7 +128,7 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the macro pattern on transistors with the sequencer in d_cosim. Defaults are MODE=fast and CORNER=tt. For example, `make sim MODE=low CORNER=ss VDD=1.62 TEMP=-40` |
-| `make test` | Runs what CI runs: builds the tables, the preamp, the sequencer, its netlist and the slice's layout from source, then runs the tests, `signoff run signoff/slice.toml` and `signoff run signoff/nagmira.toml` side by side, the last after `make model CORNER=tt`, which the logic bench needs |
+| `make test` | Runs what CI runs: the tests and `signoff run signoff/slice.toml` side by side with the build of the macro's inputs, which are the tables, the preamp, the sequencer, its netlist, the slice's layout and the model's typical parameters from `make model CORNER=tt`, and then `signoff run signoff/nagmira.toml` |
 | `make datasheet` | Writes doc/datasheet.md and its plots in doc/datasheet/ from the tables and runs of the last `make test`. It stops with an error when a table, a run or a figure is missing |
 
 An unknown MODE or CORNER stops `make sim` with an error that lists the valid names. The other targets are `make lut` (gm/ID tables at every corner into build/lut), `make size MODE=fast` or `MODE=low` (sizes the preamp into build/size and prints the sizer's table), `make size-commit` (rewrites ip/preamp.spice and the tables in doc/), `make rtl`, `make synth` and `make logic` (the reset, sequencing and model tests of the sequencer in Icarus).
@@ -262,20 +262,23 @@ The table gives the wall time of each run in the sign-off runs of one `.ci/run` 
 
 | Bench | Fast mode | Low-power mode | Runs in CI |
 |---|---|---|---|
-| macro | 6 min 38 s to 7 min 49 s | 7 min 41 s to 8 min 31 s | 10, every corner in both modes |
-| power | 6 min 4 s | 7 min 47 s | 2, at tt |
-| standby | 4 min 14 s | | 1, at ff |
-| split | 31 to 41 s | | 5 |
-| slice_split | 38 to 44 s | | 5, in the slice's sign-off |
-| sense | 12 to 15 s | 12 to 16 s | 10 |
-| offset | 20 to 38 s a sample | 23 to 52 s a sample | 68 samples at tt |
+| macro | 6 min 4 s to 6 min 59 s | 6 min 46 s to 7 min 19 s | 10, every corner in both modes |
+| power | 4 min 59 s | 5 min 30 s | 2, at tt |
+| standby | 2 min 23 s | | 1, at ff |
+| split | 22 to 26 s | | 5 |
+| slice_split | 65 to 70 s | | 5, in the slice's sign-off |
+| sense | 10 to 11 s | 10 to 11 s | 10 |
+| offset | 22 to 45 s a sample | 20 to 36 s a sample | 68 samples at tt |
 | snm | under 1 s a sample | | 160 samples |
-| bias | 6 to 7 s | 4 to 7 s | 10 |
-| write | 34 to 62 s a sample | | 32 samples at fs |
-| logic, sequence | about 1 s | | 1 each |
+| bias | 5 to 7 s | 5 to 7 s | 10 |
+| write | 26 to 45 s a sample | | 32 samples at fs |
+| model | 92 to 100 s a corner | | 5 |
+| flow | 71 s | | 1 |
+| logic | 21 s | | 1 |
+| sequence | about 1 s | | 1 |
 
-The whole of `.ci/run` on that clean clone, before the model and the flow, took 26 min 24 s of wall time and 2.9 hours of CPU time. With the model, the logic bench and the flow, one clean-clone `.ci/run` took 40 min 6 s and failed at its last step. Its macro sign-off ended with SIGNOFF PASS after 35 min of spec checks, but the power run in low-power mode and the standby run passed their time-outs of 15 and 10 minutes, about twice their earlier times, and `make datasheet` then stopped because those two rows had no value. In that run the model bench took about 107 s a corner, the flow about 1.5 minutes and the logic bench about 20 s. CI is over its 30-minute aim, and the slow power and standby runs are not explained yet.
+That `.ci/run` took 22 min 0 s of wall time from its start to the datasheet, of which the macro's spec checks took 1156 s. Its CPU time was not measured. The slice's split runs are slow because they share the machine with the tables, the sizing and the model's typical run at the start. An earlier clean-clone `.ci/run`, with the model, the logic bench and the flow but with both nodes of every cell held at the start, took 40 min 6 s, and its power run in low-power mode and its standby run passed their time-outs. The design notes give the cause under Slow operating points of the whole-macro decks.
 
 ## Open items
 
-The list in signoff/pending holds every part of the specification that is not built yet, and every sign-off run prints it. It holds the replica-bitline self-timed sense enable, which the specification leaves for later, so SAE comes from the sequencer's falling clock edge. It also holds the datasheet's record, because doc/datasheet.md is not committed yet. The row decoder, the bias block and the buffers are not drawn, and the datasheet estimates their area.
+The list in signoff/pending holds every part of the specification that is not built yet, and every sign-off run prints it. It holds the replica-bitline self-timed sense enable, which the specification leaves for later, so SAE comes from the sequencer's falling clock edge. The row decoder, the bias block and the buffers are not drawn, and the datasheet estimates their area.

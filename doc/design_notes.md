@@ -140,7 +140,7 @@ In the first clean-clone run of `.ci/run` with the flow, the flow bench stopped 
 
 ## Power and standby runs past their time-outs
 
-In the clean-clone run of `.ci/run` with the model, the logic bench and the flow, the power run in low-power mode at tt passed its 15-minute time-out and the standby run at ff its 10-minute time-out, where the run before took 7 min 47 s and 4 min 14 s. The power run in fast mode took about 8.5 minutes against 6 min 4 s before. Both benches and their circuits are unchanged, and the runs shared the machine with the model bench, the flow on two threads and the write samples. The cause is not found yet. The two stretch rows were reported as not measured, and `make datasheet` stopped on them. Their time-outs are now 30 minutes. A lone run of the standby bench at ff beside one power run took about 5.5 minutes and gave 0.114 uA (`signoff sim signoff/nagmira.toml standby --corner ff`). The power run in low-power mode at tt, started beside it, took about 11.5 minutes alone on the machine after that and gave 152.1 uA (`signoff sim signoff/nagmira.toml power --corner tt --at mode=0`), so it is slower than in the earlier CI run even without the other benches.
+In the clean-clone run of `.ci/run` with the model, the logic bench and the flow, the power run in low-power mode at tt passed its 15-minute time-out and the standby run at ff its 10-minute time-out, where the run before took 7 min 47 s and 4 min 14 s. The power run in fast mode took about 8.5 minutes against 6 min 4 s before. Both benches and their circuits are unchanged, and the runs shared the machine with the model bench, the flow on two threads and the write samples. The cause was found later and is given under Slow operating points of the whole-macro decks. The two stretch rows were reported as not measured, and `make datasheet` stopped on them. Their time-outs are now 30 minutes. A lone run of the standby bench at ff beside one power run took about 5.5 minutes and gave 0.114 uA (`signoff sim signoff/nagmira.toml standby --corner ff`). The power run in low-power mode at tt, started beside it, took about 11.5 minutes alone on the machine after that and gave 152.1 uA (`signoff sim signoff/nagmira.toml power --corner tt --at mode=0`), so it is slower than in the earlier CI run even without the other benches.
 
 ## Offset record refused the extra parameter
 
