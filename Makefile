@@ -6,6 +6,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 JOBS ?= 8
+# Run all ten characterisations, five corners by two devices, at once
 LUT_JOBS ?= 10
 TMPDIR := /tmp
 export TMPDIR

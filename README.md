@@ -201,7 +201,7 @@ The sequencer's self-checking bench, tests/logic/model_tb.sv, runs the sequencer
 
 `make flow` runs the kit's stock OpenROAD flow scripts on the sequencer for sky130hd, from the RTL to the finished layout, in build/flow. flow/config.mk sets the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a hold margin of 0.1 ns, a 60 by 60 um core and the seed. flow/constraint.sdc sets the 200 MHz fast-mode clock, a 5% derate of cells and nets, inputs launched by the falling edge with 0 to 0.5 ns of delay, outputs that settle 1 ns before the next rising edge, and each output's load, the input pin of its kit buffer. The port delays count from the registers' mean clock arrival and are read again after the clock tree is built, because every control of the array passes through the same clock tree. flow/flow_reports.py reads the worst slack at each corner, the routing DRC count and the antenna count from the final reports, and stops with an error when one is missing.
 
-The routed sequencer has 157 cells and 46 tap cells, 1956 um2 of cells in a core of 3416 um2 (`make flow`, which prints cell_area_um2 and core_area_um2). The flow took about 1 minute on 2 cores alone and about 1.5 minutes inside the sign-off run.
+The routed sequencer has 157 cells and 46 tap cells, 1956 um2 of cells in a core of 3416 um2 (`make flow`, which prints cell_area_um2 and core_area_um2). The flow took about 1 minute on 2 cores alone and 71 s inside the sign-off run of the clean-clone `.ci/run` under Run time.
 
 ### Planted faults
 

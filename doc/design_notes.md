@@ -148,4 +148,4 @@ The first pass of `make offset-300`, which sets repeat=0 to leave out the repeat
 
 ## Slow operating points of the whole-macro decks
 
-The slow power and standby runs above came from the transient's operating point. With .ic on both nodes of all 512 cells and the latches, the operating point of the power deck in low-power mode fell into dynamic gmin stepping of about 200 to 300 iterations. ngspice applies each .ic by clearing its node's row of the matrix, and it searches every node of the deck for every held node, so each iteration cost 0.26 to 0.4 s on the 22,449 nodes of the whole macro (read with perf on that run). The plain operating point of the same deck converged in 48 iterations in about 1 s. The generated decks and the write bench now set Q alone in each cell, which the cell's own inverter carries to QB, and keep both nodes of each output latch. The operating point of the power deck in low-power mode at tt then converged without gmin stepping in 18.7 s of analysis time against 83 s before. The results did not move: 152.07 uA for `signoff sim signoff/nagmira.toml power --corner tt --at mode=0`, 0.114 uA for `signoff sim signoff/nagmira.toml standby --corner ff`, all 64 bits for `signoff sim signoff/nagmira.toml macro --corner fs --at mode=1`, and a trip of 399.306 mV in the second write sample at fs, the same as before. `make test` also no longer builds everything before the tests, so the tables, the sizing and the model's typical parameters run beside the slice's sign-off, and `make lut` runs 10 characterisations at a time.
+The slow power and standby runs above came from the transient's operating point. With .ic on both nodes of all 512 cells and the latches, the operating point of the power deck in low-power mode fell into dynamic gmin stepping of about 200 to 300 iterations. ngspice applies each .ic by clearing its node's row of the matrix, and it searches every node of the deck for every held node, so each iteration cost 0.26 to 0.4 s on the 22,449 nodes of the whole macro (read with perf on that run). The plain operating point of the same deck converged in 48 iterations in about 1 s. The generated decks and the write bench now set Q alone in each cell, which the cell's own inverter carries to QB, and keep both nodes of each output latch. The operating point of the power deck in low-power mode at tt then converged without gmin stepping in 18.7 s of analysis time against 83 s before. The results did not move: 152.07 uA for `signoff sim signoff/nagmira.toml power --corner tt --at mode=0`, 0.114 uA for `signoff sim signoff/nagmira.toml standby --corner ff`, all 64 bits for `signoff sim signoff/nagmira.toml macro --corner fs --at mode=1`, and a trip of 399.306 mV in the second write sample at fs, the same as before. With the cause gone, the power and standby benches are back at their time-outs of 15 and 10 minutes. `make test` also no longer builds everything before the tests, so the tables, the sizing and the model's typical parameters run beside the slice's sign-off, and `make lut` runs 10 characterisations at a time.
