@@ -18,18 +18,20 @@ The figures below come from one `signoff run signoff/nagmira.toml`, whose verdic
 | ADDR[4:0] | input | ADDR[4:1] selects the row and ADDR[0] the column half |
 | DIN[7:0] | input | Write data |
 | READY | output | 1 when the access that starts at the next access boundary will be carried out |
-| DOUT[7:0] | output | Read data, valid from SAE plus the sense delay until the next read's SAE |
+| DOUT[7:0] | output | Read data, valid from the access time after the edge that starts the read's cycle 0 until the next read's cycle 1 |
 
 ## Timing
 
 An access takes four clock cycles. The first rising clock edge after RST_N is released starts cycle 0, and every fourth edge after it starts the next access. EN, MODE, WE, ADDR and DIN are sampled on the edge that starts cycle 0, so you should change them on the falling edge in the middle of cycle 3, and they must be stable within 0.5 ns of that edge. The flow times the inputs with this window (`make flow`). RST_N is asynchronous, and you should release it on a falling edge in the same way. READY changes only on edges that start cycle 0. An access presented while READY is 0 is ignored, and you must present it again.
 
-| Cycle | PRE_N | WLE | WDE (write) | SAE (read) | What happens |
-|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0 | 0 | Bitlines and sense lines precharge. The decoder settles and the latch resets |
-| 1 | 1 | 1 | 1 | 0 | The selected wordline is high. A read develops the split, a write drives the sense lines through the mux |
-| 2 | 1 | 0 | 0 | 0, then 1 on the falling edge | The latch senses the frozen split |
-| 3 | 1 | 0 | 0 | 1 | The latch and the SR latch hold DOUT. Sample DOUT at the end of this cycle |
+| Cycle | PRE_N | WLE | RE (read) | WDE (write) | SAE (read) | What happens |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | Bitlines, sense lines and the replica bitline precharge. The decoder settles and the latch resets |
+| 1 | 1 | 1 | 1 | 1 | 0 | The selected wordline and, in a read, the replica wordline rise. The replica raises SAE_SELF, which ends the wordline and, after a copy of the preamp's output pole, raises the latches' SAE. DOUT is valid within this cycle. A write drives the sense lines through the mux |
+| 2 | 1 | 0 | 1 | 0 | 0, then 1 on the falling edge | The sequencer's SAE is the backstop, which senses the held split if the replica has not fired |
+| 3 | 1 | 0 | 1 | 0 | 1 | The latch and the SR latch hold DOUT. Sample DOUT at the end of this cycle or earlier, from the access time below |
+
+The time from the clock edge that starts cycle 0 to DOUT's crossing of VDD/2 is at most 8.54 ns in fast mode and 24.92 ns in low-power mode, the worst over the macro bench's reads, both edges and every corner (rows access_fast and access_low, `signoff sim signoff/nagmira.toml macro`). The macro decks delay every sequencer output by the routed sequencer's worst clock-to-output at the slow corner, 1.436 ns with the clock tree (`make flow`), so these are the macro's own access times. A write never raises the replica wordline, and DOUT keeps the last read's word through every write, which the macro bench checks.
 
 After EN rises, READY stays low for the wake-up while the bias line settles. The wake-up is 24 clocks in fast mode (120 ns) and 8 clocks in low-power mode (160 ns). VBN settles within 2 mV in at most 45.4 ns at the five corners (`signoff sim signoff/nagmira.toml bias`) and 50.9 ns at the crossing of ss and 85 C (`make crossings`), so the shorter wake-up is more than twice the worst settling. A MODE change during the wake-up restarts the full count with the new mode's length.
 
